@@ -1,0 +1,48 @@
+* Litaf bench fixture: supply, reference, clocks, prefilter, ADC load
+* The deck sets ftone (tone), settle and record (clock cycles) before including this file.
+
+.param period=250n
+.param vcm={vdd/2}
+.param amplitude=0.25
+
+* supply and reference
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+.csparam supply={vdd}
+
+* four non-overlapping phases, 1 ns edges through 100 ohm
+vph1 ph1_src 0 pulse(0 {vdd} 0 1n 1n 116n {period})
+vph1e ph1e_src 0 pulse(0 {vdd} 0 1n 1n 113n {period})
+vph2 ph2_src 0 pulse(0 {vdd} 125n 1n 1n 116n {period})
+vph2e ph2e_src 0 pulse(0 {vdd} 125n 1n 1n 113n {period})
+rph1 ph1_src ph1 100
+rph1e ph1e_src ph1e 100
+rph2 ph2_src ph2 100
+rph2e ph2e_src ph2e 100
+
+* normal mode, trim preset to code 32
+vcal cal_src 0 0
+rcal cal_src cal 1k
+vtrim5 trim5_src 0 {vdd}
+vtrim0 trim0_src 0 0
+rtrim5 trim5_src trim5 1k
+rtrim4 trim0_src trim4 1k
+rtrim3 trim0_src trim3 1k
+rtrim2 trim0_src trim2 1k
+rtrim1 trim0_src trim1 1k
+rtrim0 trim0_src trim0 1k
+
+* 1 Vpp differential tone through the RC prefilter
+vsigp sigp 0 sin({vcm} {amplitude} {ftone})
+vsign sign 0 sin({vcm} {-amplitude} {ftone})
+rprep sigp inp 1k
+rpren sign inn 1k
+cprep inp 0 100p
+cpren inn 0 100p
+
+* device under test
+xdut vdd 0 inp inn outp outn iref ph1 ph2 ph1e ph2e cal trim5 trim4 trim3 trim2 trim1 trim0 cmp litaf
+
+* ADC sampling capacitors
+cadcp outp 0 1p
+cadcn outn 0 1p

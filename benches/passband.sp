@@ -1,0 +1,27 @@
+* Litaf passband bench, 1 Vpp differential 100 kHz tone: gain, THD and supply power
+
+* parameters
+.param ftone=100k settle=80 record=80
+.param tstop={(settle + record + 1) * 250n}
+.csparam tone_hz={ftone}
+.csparam settle_cycles={settle}
+.csparam record_cycles={record}
+
+* bench and device under test
+.include $ROOT/benches/fixture.inc
+.include $ROOT/ip/litaf.spice
+
+* saved nodes
+.save v(inp) v(inn) v(outp) v(outn) i(vdd)
+
+.tran 2n {tstop}
+.control
+run
+let from = settle_cycles * 250n
+let to = (settle_cycles + record_cycles) * 250n
+meas tran supply_current avg i(vdd) from=$&from to=$&to
+let power_mw = -supply_current * supply * 1000
+print power_mw
+.endc
+.include $ROOT/benches/record.inc
+.end

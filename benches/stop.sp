@@ -1,0 +1,22 @@
+* Litaf stop bench, 600 kHz tone in the stopband: attenuation
+
+* parameters
+.param ftone=600k settle=80 record=40
+.param tstop={(settle + record + 1) * 250n}
+.csparam tone_hz={ftone}
+.csparam settle_cycles={settle}
+.csparam record_cycles={record}
+
+* bench and device under test
+.include $ROOT/benches/fixture.inc
+.include $ROOT/ip/litaf.spice
+
+* saved nodes
+.save v(inp) v(inn) v(outp) v(outn) i(vdd)
+
+.tran 2n {tstop}
+.control
+run
+.endc
+.include $ROOT/benches/record.inc
+.end

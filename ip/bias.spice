@@ -1,0 +1,46 @@
+* Litaf bias generator and reference ladder
+.subckt bias iref vbn vcn vbp vcp vcmo vcmi vtrh vtrl vdd vss
+
+* nmos reference
+xrn iref vbn vss sky130_fd_pr__res_high_po_0p35 l=27.5 $ 28 k, sets the nmos cascode drain near 0.25 V
+xmn1c vbn iref nd1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vcn reference cascode
+xmn1 nd1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vbn reference device
+xrcn iref vcn vss sky130_fd_pr__res_high_po_0p35 l=10 $ carries no dc, isolates the reference from the vcn line
+
+* pmos reference, fed by an nmos copy
+xmn2 nd2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA copy of the reference
+xmn2c vcp vcn nd2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the reference cascode
+xrp vbp vcp vss sky130_fd_pr__res_high_po_0p35 l=15.2 $ 16 k, sets the pmos cascode drain near vdd - 0.25 V
+xmp1c vbp vcp pd1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vcp reference cascode
+xmp1 pd1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vbp reference device
+
+* gate line decoupling
+xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against OTA kickback
+xccn vcn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
+xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, to vdd because vbp follows it
+xccp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
+
+* ladder, 360 units of 500 ohm
+xrl1 vss nl1 vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ 159 units in four equal pieces
+xrl2 nl1 nl2 vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ same as xrl1
+xrl3 nl2 nl3 vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ same as xrl1
+xrl4 nl3 vtrl vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ same as xrl1
+xrl5 vtrl vcmo vss sky130_fd_pr__res_high_po_0p69 l=21.18 $ 21 units
+xrl6 vcmo vcmi vss sky130_fd_pr__res_high_po_0p69 l=20.12 $ 20 units
+xrl7a vcmi vtrh vss sky130_fd_pr__res_high_po_0p69 l=1.01 $ 1 unit as two 1 k pieces in parallel, shorter than a head alone
+xrl7b vcmi vtrh vss sky130_fd_pr__res_high_po_0p69 l=1.01 $ same as xrl7a
+xrl8 vtrh nh3 vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ 159 units in four equal pieces
+xrl9 nh3 nh2 vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ same as xrl1
+xrl10 nh2 nh1 vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ same as xrl1
+xrl11 nh1 vdd vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ same as xrl1
+
+* tap decoupling
+xcmo1 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.7 pF with xcmo2, near the 4 pF switched load
+xcmo2 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ same as xcmo1
+xcmi1 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.7 pF with xcmi2
+xcmi2 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ same as xcmi1
+xctrh1 vtrh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.7 pF with xctrh2, trim array draw
+xctrh2 vtrh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ same as xctrh1
+xctrl1 vtrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.7 pF with xctrl2
+xctrl2 vtrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ same as xctrl1
+.ends bias

@@ -1,0 +1,247 @@
+#!/usr/bin/env tclsh
+# Tone gain, phase and distortion from a filter's clock-rate input and output samples
+
+namespace eval tone {
+    variable columns {idx tin vin tout vout ftone}
+    variable max_harmonic 9
+}
+
+# Reads a record written by a bench (ngspice wrdata with one scale): a header line
+# naming the columns, then one sample a line. Any doubt about the record is an error.
+proc tone::read_record {path} {
+    variable columns
+    if {![file isfile $path]} {
+        error "no record at $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set header {}
+    set rows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {$header eq ""} {
+            set header [regexp -all -inline {\S+} $line]
+            if {$header ne $columns} {
+                error "line $number: expected the columns '$columns', found '$line'"
+            }
+            continue
+        }
+        if {[catch {llength $line} count] || $count != [llength $columns]} {
+            error "line $number: expected [llength $columns] numbers, found '$line'"
+        }
+        foreach field $line {
+            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
+                error "line $number: '$field' is not a finite number"
+            }
+        }
+        lappend rows $line
+    }
+    if {$header eq ""} {
+        error "empty record $path"
+    }
+    if {[llength $rows] == 0} {
+        error "record $path holds no samples"
+    }
+
+    set record [dict create tin {} vin {} tout {} vout {}]
+    set frequency [lindex $rows 0 5]
+    foreach row $rows {
+        lassign $row index tin vin tout vout ftone
+        if {$ftone != $frequency} {
+            error "tone frequency changes within the record ($frequency, then $ftone)"
+        }
+        dict lappend record tin $tin
+        dict lappend record vin $vin
+        dict lappend record tout $tout
+        dict lappend record vout $vout
+    }
+    if {!($frequency > 0)} {
+        error "tone frequency must be positive, found $frequency"
+    }
+    dict set record ftone [expr {double($frequency)}]
+    foreach column {tin tout} {
+        set previous {}
+        foreach time [dict get $record $column] {
+            if {$previous ne "" && $time <= $previous} {
+                error "$column does not increase ($previous, then $time)"
+            }
+            set previous $time
+        }
+    }
+    return $record
+}
+
+# Solves the square system a x = b by Gaussian elimination with partial pivoting.
+proc tone::solve {a b} {
+    set n [llength $b]
+    for {set column 0} {$column < $n} {incr column} {
+        set pivot $column
+        set largest [expr {abs([lindex $a $column $column])}]
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            set value [expr {abs([lindex $a $row $column])}]
+            if {$value > $largest} {
+                set largest $value
+                set pivot $row
+            }
+        }
+        if {$largest < 1e-12} {
+            error "the fit is singular: the record cannot tell the harmonics apart"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $a $column]
+            lset a $column [lindex $a $pivot]
+            lset a $pivot $swap
+            set swap [lindex $b $column]
+            lset b $column [lindex $b $pivot]
+            lset b $pivot $swap
+        }
+        set diagonal [lindex $a $column $column]
+        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
+            set factor [expr {[lindex $a $row $column] / $diagonal}]
+            if {$factor == 0} {
+                continue
+            }
+            for {set k $column} {$k < $n} {incr k} {
+                lset a $row $k [expr {[lindex $a $row $k] - $factor * [lindex $a $column $k]}]
+            }
+            lset b $row [expr {[lindex $b $row] - $factor * [lindex $b $column]}]
+        }
+    }
+    set x [lrepeat $n 0.0]
+    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $b $row]
+        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
+            set sum [expr {$sum - [lindex $a $row $k] * [lindex $x $k]}]
+        }
+        lset x $row [expr {$sum / [lindex $a $row $row]}]
+    }
+    return $x
+}
+
+# Least-squares fit of dc + sum over k of A_k cos(k w t + phi_k), k = 1..harmonics.
+# Returns a list of {amplitude phase_rad} for k = 1..harmonics.
+proc tone::fit {times values frequency harmonics} {
+    set pi [expr {acos(-1)}]
+    set size [expr {2 * $harmonics + 1}]
+    set normal [lrepeat $size [lrepeat $size 0.0]]
+    set right [lrepeat $size 0.0]
+    foreach t $times v $values {
+        set basis [list 1.0]
+        for {set k 1} {$k <= $harmonics} {incr k} {
+            set angle [expr {2 * $pi * $k * $frequency * $t}]
+            lappend basis [expr {cos($angle)}] [expr {sin($angle)}]
+        }
+        for {set i 0} {$i < $size} {incr i} {
+            set bi [lindex $basis $i]
+            lset right $i [expr {[lindex $right $i] + $bi * $v}]
+            for {set j 0} {$j < $size} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + $bi * [lindex $basis $j]}]
+            }
+        }
+    }
+    set solution [solve $normal $right]
+    set result {}
+    for {set k 1} {$k <= $harmonics} {incr k} {
+        set a [lindex $solution [expr {2 * $k - 1}]]
+        set b [lindex $solution [expr {2 * $k}]]
+        lappend result [list [expr {hypot($a, $b)}] [expr {atan2(-$b, $a)}]]
+    }
+    return $result
+}
+
+# Harmonics that stay below half the sample rate, at most max_harmonic.
+proc tone::harmonic_count {times frequency} {
+    variable max_harmonic
+    set span [expr {[lindex $times end] - [lindex $times 0]}]
+    set rate [expr {([llength $times] - 1) / $span}]
+    set count [expr {int(ceil($rate / (2.0 * $frequency) - 1e-6)) - 1}]
+    return [expr {min($count, $max_harmonic)}]
+}
+
+proc tone::analyse {record} {
+    set pi [expr {acos(-1)}]
+    set frequency [dict get $record ftone]
+    set tin [dict get $record tin]
+    set tout [dict get $record tout]
+    if {[llength $tin] < 4} {
+        error "record too short: [llength $tin] samples"
+    }
+    foreach times [list $tin $tout] {
+        set cycles [expr {([lindex $times end] - [lindex $times 0]) * $frequency}]
+        if {$cycles < 1.0} {
+            error "record spans [format %.2f $cycles] tone periods, at least one is needed"
+        }
+    }
+    set harmonics [expr {min([harmonic_count $tin $frequency], [harmonic_count $tout $frequency])}]
+    if {$harmonics < 1} {
+        error "tone at $frequency Hz is above half the sample rate"
+    }
+    set samples [llength $tin]
+    if {$samples < 2 * (2 * $harmonics + 1)} {
+        set harmonics [expr {max(1, ($samples / 2 - 1) / 2)}]
+    }
+
+    set input [fit $tin [dict get $record vin] $frequency 1]
+    set output [fit $tout [dict get $record vout] $frequency $harmonics]
+    lassign [lindex $input 0] amplitude_in phase_in
+    lassign [lindex $output 0] amplitude_out phase_out
+    if {!($amplitude_in > 0) || !($amplitude_out > 0)} {
+        error "no tone at $frequency Hz in the record"
+    }
+
+    set gain_db [expr {20 * log10($amplitude_out / $amplitude_in)}]
+    set phase [expr {($phase_out - $phase_in) * 180 / $pi}]
+    set phase [expr {$phase - 360 * round($phase / 360.0)}]
+    set result [dict create gain_db $gain_db atten_db [expr {-$gain_db}] phase_deg $phase \
+        amplitude_in $amplitude_in amplitude_out $amplitude_out harmonics $harmonics]
+    if {$harmonics >= 2} {
+        set power 0.0
+        foreach harmonic [lrange $output 1 end] {
+            set power [expr {$power + [lindex $harmonic 0] ** 2}]
+        }
+        dict set result thd_db [expr {10 * log10(max($power, 1e-30) / $amplitude_out ** 2)}]
+    }
+    return $result
+}
+
+proc tone::main {arguments} {
+    set record_path ""
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set record_path [file join $::env(SIGNOFF_DIR) samples.txt]
+    }
+    set figures {gain_db}
+    foreach {option value} $arguments {
+        switch -- $option {
+            --record { set record_path $value }
+            --figures { set figures [split $value ,] }
+            default { error "unknown option '$option'" }
+        }
+    }
+    if {[llength $arguments] % 2} {
+        error "options come in pairs: --record PATH --figures NAME,NAME"
+    }
+    if {$record_path eq ""} {
+        error "no record: give --record or set SIGNOFF_DIR"
+    }
+    set result [analyse [read_record $record_path]]
+    foreach figure $figures {
+        if {![dict exists $result $figure]} {
+            error "figure '$figure' is not available from this record"
+        }
+        puts [format "%s = %.6g" $figure [dict get $result $figure]]
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {tone::main $::argv} message]} {
+        puts stderr "tone: $message"
+        exit 1
+    }
+}
