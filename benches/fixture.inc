@@ -1,12 +1,12 @@
 * Litaf bench fixture: supply, reference, clocks, prefilter, ADC load
-* The deck sets ftone (tone), settle and record (clock cycles) before including this file.
+* The deck sets ftone and amplitude (tone), supply_start and ramp_time (the supply steps
+* from supply_start to vdd over ramp_time) and trim_code before including this file.
 
 .param period=250n
 .param vcm={vdd/2}
-.param amplitude=0.25
 
 * supply and reference
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 {supply_start} {ramp_time} {vdd})
 iref vdd iref 10u
 .csparam supply={vdd}
 
@@ -20,16 +20,20 @@ rph1e ph1e_src ph1e 100
 rph2 ph2_src ph2 100
 rph2e ph2e_src ph2e 100
 
-* normal mode, trim preset to code 32
+* normal mode, trim code from the deck, each bit through 1 kohm
 vcal cal_src 0 0
 rcal cal_src cal 1k
-vtrim5 trim5_src 0 {vdd}
-vtrim0 trim0_src 0 0
+vtrim5 trim5_src 0 {vdd * (floor(trim_code / 32) - 2 * floor(trim_code / 64))}
+vtrim4 trim4_src 0 {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+vtrim3 trim3_src 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vtrim2 trim2_src 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vtrim1 trim1_src 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vtrim0 trim0_src 0 {vdd * (trim_code - 2 * floor(trim_code / 2))}
 rtrim5 trim5_src trim5 1k
-rtrim4 trim0_src trim4 1k
-rtrim3 trim0_src trim3 1k
-rtrim2 trim0_src trim2 1k
-rtrim1 trim0_src trim1 1k
+rtrim4 trim4_src trim4 1k
+rtrim3 trim3_src trim3 1k
+rtrim2 trim2_src trim2 1k
+rtrim1 trim1_src trim1 1k
 rtrim0 trim0_src trim0 1k
 
 * 1 Vpp differential tone through the RC prefilter

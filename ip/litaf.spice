@@ -12,10 +12,14 @@ xcap g1p f1p rap lap g2p sp rb1p lb1p g3p f2p rb2p lb2p rsp lsp g4p outp r4ap l4
 + outn r4an l4an r4bn l4bn r4cn l4cn r4dn l4dn r4rn l4rn vss caparray
 
 * amplifiers
-xota1 g1n g1p f1p f1n vcmo vbn vbp vcn vcp p1 p1b p2 p2b vdd vss ota
-xota2 g2n g2p sp sn vcmo vbn vbp vcn vcp p1 p1b p2 p2b vdd vss ota
-xota3 g3n g3p f2p f2n vcmo vbn vbp vcn vcp p1 p1b p2 p2b vdd vss ota
-xota4 g4n g4p outp outn vcmo vbn vbp vcn vcp p1 p1b p2 p2b vdd vss ota_sum
+xota1 g1n g1p f1p f1n cm1 vbn vbp vcn vcp vdd vss ota
+xota2 g2n g2p sp sn cm2 vbn vbp vcn vcp vdd vss ota
+xota3 g3n g3p f2p f2n cm3 vbn vbp vcn vcp vdd vss ota
+xota4 g4n g4p outp outn cm4 vbn vbp vcn vcp vdd vss ota_sum
+xcmfb1 f1p f1n cm1 vcmo vbn p1 p1b p2 p2b vdd vss cmfb
+xcmfb2 sp sn cm2 vcmo vbn p1 p1b p2 p2b vdd vss cmfb
+xcmfb3 f2p f2n cm3 vcmo vbn p1 p1b p2 p2b vdd vss cmfb
+xcmfb4 outp outn cm4 vcmo vbn p1 p1b p2 p2b vdd vss cmfb_sum
 
 * OTA1: Ca takes x on ph1 (vcmo in calibration) and f1 on ph2
 xsa1p lap inp p1n p1nb vdd vss tgate_wide

@@ -59,13 +59,16 @@ cqo qo 0 5f
 cqbo qbo 0 5f
 
 * saved nodes
-.save v(lp) v(ln) v(q) v(lpo) v(lno) v(qo) v(vdd) i(vsup)
+.save v(vbn) v(lp) v(ln) v(q) v(lpo) v(lno) v(qo) v(vdd) i(vsup)
 
 .control
+* a failed operating point would silently start the transient from a guess
+set opok = 0
 op
 if v(vbn) gt 0.3
-  echo op_ok = 1
+  set opok = 1
 end
+echo op_ok = $opok
 
 * offset in series with the gate of one input device, inside the auto-zero loop
 let dv = @m.xpreo.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] + 0.01
@@ -74,8 +77,12 @@ alter @m.xpreo.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&dv
 tran 0.05n 1900n
 
 let vs = v(vdd)[0]
+let vin = 0.2m
 let tck = 2*250n + 117n + 0.25n
 let pass = 1
+if $opok eq 0
+  let pass = 0
+end
 let dmax = 0
 let dl = v(lp) - v(ln)
 let dlo = v(lpo) - v(lno)
@@ -123,9 +130,9 @@ meas tran dpos find dl at=$&ta
 meas tran dneg find dl at=$&tb
 meas tran dposo find dlo at=$&ta
 meas tran dnego find dlo at=$&tb
-let gain = (dpos - dneg)/0.4m
-let offset_mv = (dpos + dneg)/2/gain*1e3
-let offset_cal_mv = (dposo + dnego)/2/gain*1e3
+let gain = (dpos - dneg)/(2*vin)
+let offset_uv = (dpos + dneg)/2/gain*1e6
+let offset_injected_uv = (dposo + dnego)/2/gain*1e6
 
 meas tran iidle avg i(vsup) from=100n to=600n
 meas tran iact avg i(vsup) from=1000n to=1250n
@@ -135,8 +142,8 @@ let decision_ns = dmax
 
 echo gain = $&gain
 echo decision_ns = $&decision_ns
-echo offset_mv = $&offset_mv
-echo offset_cal_mv = $&offset_cal_mv
+echo offset_uv = $&offset_uv
+echo offset_injected_uv = $&offset_injected_uv
 echo idle_ua = $&idle_ua
 echo active_ua = $&active_ua
 echo pass = $&pass

@@ -3,6 +3,8 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ip/ota.spice
 .include ip/ota_sum.spice
+.include ip/cmfb.spice
+.include ip/cmfb_sum.spice
 * options
 .option num_threads=1 reltol=1e-5
 .temp 27
@@ -37,20 +39,22 @@ rip1 ssp inn1 1e12
 rin1 ssn inp1 1e12
 rfp1 outp1 inn1 1e12
 rfn1 outn1 inp1 1e12
-x1 inp1 inn1 outp1 outn1 vcmo vbn vbp vcn vcp ph1 ph1b ph2 ph2b vdda1 0 ota
+x1 inp1 inn1 outp1 outn1 cmc1 vbn vbp vcn vcp vdda1 0 ota
+xc1 outp1 outn1 cmc1 vcmo vbn ph1 ph1b ph2 ph2b vdda1 0 cmfb
 rip4 ssp inn4 1e12
 rin4 ssn inp4 1e12
 rfp4 outp4 inn4 1e12
 rfn4 outn4 inp4 1e12
-x4 inp4 inn4 outp4 outn4 vcmo vbn vbp vcn vcp ph1 ph1b ph2 ph2b vdda4 0 ota_sum
+x4 inp4 inn4 outp4 outn4 cmc4 vbn vbp vcn vcp vdda4 0 ota_sum
+xc4 outp4 outn4 cmc4 vcmo vbn ph1 ph1b ph2 ph2b vdda4 0 cmfb_sum
 * bench-only DC path for the floating CMFB node: in transient the SC CMFB settles at out_cm - cmc = vcmo - vbn, so cmc is
 * tied through 10 Mohm (low enough that junction leakage at 125 C drops < 1 mV on it) to a source at exactly that value
 bcm1 cmx1 0 v = (v(outp1)+v(outn1))/2 - v(vcmo) + v(vbn)
-rcm1 cmx1 x1.cmc 1e7
+rcm1 cmx1 cmc1 1e7
 bcm4 cmx4 0 v = (v(outp4)+v(outn4))/2 - v(vcmo) + v(vbn)
-rcm4 cmx4 x4.cmc 1e7
+rcm4 cmx4 cmc4 1e7
 * saved nodes
-.save vdd vcmo inp1 inn1 outp1 outn1 inp4 inn4 outp4 outn4 x1.cmc x4.cmc x1.xcore.f1 x4.xcore.f1 x1.xcore.tail x4.xcore.tail vbn vdda1#branch vdda4#branch
+.save vdd vcmo inp1 inn1 outp1 outn1 inp4 inn4 outp4 outn4 cmc1 cmc4 x1.f1 x4.f1 x1.tail x4.tail vbn vdda1#branch vdda4#branch
 .control
 set gmin1 = 1e9
 set gmin4 = 1e9
@@ -92,11 +96,11 @@ let i1 = -i(vdda1)*1e6
 let i4 = -i(vdda4)*1e6
 let cm1 = (v(outp1)+v(outn1))/2
 let cm4 = (v(outp4)+v(outn4))/2
-let dcmc1 = (v(x1.cmc) - v(vbn))*1e3
-let dcmc4 = (v(x4.cmc) - v(vbn))*1e3
-let fold1 = v(x1.xcore.f1)
-let tail1 = v(x1.xcore.tail)
-let tail4 = v(x4.xcore.tail)
+let dcmc1 = (v(cmc1) - v(vbn))*1e3
+let dcmc4 = (v(cmc4) - v(vbn))*1e3
+let fold1 = v(x1.f1)
+let tail1 = v(x1.tail)
+let tail4 = v(x4.tail)
 echo "ota: gain_min_db = $gmin1"
 echo "ota: gain_0_db = $g01"
 echo "ota: supply_ua = $&i1"

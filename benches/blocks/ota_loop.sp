@@ -4,6 +4,8 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ip/ota.spice
 .include ip/ota_sum.spice
+.include ip/cmfb.spice
+.include ip/cmfb_sum.spice
 * options
 .option num_threads=1
 .temp 27
@@ -33,8 +35,8 @@ vh0 lo 0 0
 * (puts the summing node at vcmi), and 10 Mohm (pole near 80 kHz; low enough for 125 C leakage) from the CMFB node to the value the SC CMFB reaches in transient
 * (out_cm - vcmo + vbn).
 * o1p1: ota, phase 1: CF = 17 C, summing node to ground 1.9 C, load 2*C
-xc_o1p1 ip_o1p1 in_o1p1 ap_o1p1 an_o1p1 cg_o1p1 vbn vbp vcn vcp vdda 0 ota_core
-xf_o1p1 ap_o1p1 an_o1p1 cc_o1p1 vcmo vbn hi lo lo hi vdda 0 ota_cmfb
+xc_o1p1 ip_o1p1 in_o1p1 ap_o1p1 an_o1p1 cg_o1p1 vbn vbp vcn vcp vdda 0 ota
+xf_o1p1 ap_o1p1 an_o1p1 cc_o1p1 vcmo vbn hi lo lo hi vdda 0 cmfb
 vdp_o1p1 bp_o1p1 ap_o1p1 dc 0 ac 0.5
 vdn_o1p1 bn_o1p1 an_o1p1 dc 0 ac -0.5
 idp_o1p1 0 ap_o1p1 dc 0 ac 0
@@ -54,8 +56,8 @@ rgn_o1p1 ip_o1p1 vx 1e10
 bcm_o1p1 cmx_o1p1 0 v = (v(ap_o1p1)+v(an_o1p1))/2 - v(vcmo) + v(vbn)
 rcm_o1p1 cmx_o1p1 cc_o1p1 1e7
 * o1p2: ota, phase 2: CF = 22 C, summing node to ground 2.44 C, load 2*C
-xc_o1p2 ip_o1p2 in_o1p2 ap_o1p2 an_o1p2 cg_o1p2 vbn vbp vcn vcp vdda 0 ota_core
-xf_o1p2 ap_o1p2 an_o1p2 cc_o1p2 vcmo vbn lo hi hi lo vdda 0 ota_cmfb
+xc_o1p2 ip_o1p2 in_o1p2 ap_o1p2 an_o1p2 cg_o1p2 vbn vbp vcn vcp vdda 0 ota
+xf_o1p2 ap_o1p2 an_o1p2 cc_o1p2 vcmo vbn lo hi hi lo vdda 0 cmfb
 vdp_o1p2 bp_o1p2 ap_o1p2 dc 0 ac 0.5
 vdn_o1p2 bn_o1p2 an_o1p2 dc 0 ac -0.5
 idp_o1p2 0 ap_o1p2 dc 0 ac 0
@@ -75,8 +77,8 @@ rgn_o1p2 ip_o1p2 vx 1e10
 bcm_o1p2 cmx_o1p2 0 v = (v(ap_o1p2)+v(an_o1p2))/2 - v(vcmo) + v(vbn)
 rcm_o1p2 cmx_o1p2 cc_o1p2 1e7
 * o4p2: ota_sum, phase 2: CF = 4 C, summing node to ground 12.9 C, load 1p+30f
-xc_o4p2 ip_o4p2 in_o4p2 ap_o4p2 an_o4p2 cg_o4p2 vbn vbp vcn vcp vdda 0 ota_sum_core
-xf_o4p2 ap_o4p2 an_o4p2 cc_o4p2 vcmo vbn lo hi hi lo vdda 0 ota_sum_cmfb
+xc_o4p2 ip_o4p2 in_o4p2 ap_o4p2 an_o4p2 cg_o4p2 vbn vbp vcn vcp vdda 0 ota_sum
+xf_o4p2 ap_o4p2 an_o4p2 cc_o4p2 vcmo vbn lo hi hi lo vdda 0 cmfb_sum
 vdp_o4p2 bp_o4p2 ap_o4p2 dc 0 ac 0.5
 vdn_o4p2 bn_o4p2 an_o4p2 dc 0 ac -0.5
 idp_o4p2 0 ap_o4p2 dc 0 ac 0
@@ -96,8 +98,8 @@ rgn_o4p2 ip_o4p2 vx 1e10
 bcm_o4p2 cmx_o4p2 0 v = (v(ap_o4p2)+v(an_o4p2))/2 - v(vcmo) + v(vbn)
 rcm_o4p2 cmx_o4p2 cc_o4p2 1e7
 * o4p1: ota_sum, phase 1: CF = 4 C, summing node to ground 1.0 C, load 1p+4*C+30f
-xc_o4p1 ip_o4p1 in_o4p1 ap_o4p1 an_o4p1 cg_o4p1 vbn vbp vcn vcp vdda 0 ota_sum_core
-xf_o4p1 ap_o4p1 an_o4p1 cc_o4p1 vcmo vbn hi lo lo hi vdda 0 ota_sum_cmfb
+xc_o4p1 ip_o4p1 in_o4p1 ap_o4p1 an_o4p1 cg_o4p1 vbn vbp vcn vcp vdda 0 ota_sum
+xf_o4p1 ap_o4p1 an_o4p1 cc_o4p1 vcmo vbn hi lo lo hi vdda 0 cmfb_sum
 vdp_o4p1 bp_o4p1 ap_o4p1 dc 0 ac 0.5
 vdn_o4p1 bn_o4p1 an_o4p1 dc 0 ac -0.5
 idp_o4p1 0 ap_o4p1 dc 0 ac 0

@@ -58,3 +58,109 @@ raw garbled.txt "idx tin vin tout vout ftone\n0 1.14e-07 0.1 3.6e-07 0.1 1e5\n1 
 raw nan.txt "idx tin vin tout vout ftone\n0 1.14e-07 0.1 3.6e-07 0.1 1e5\n1 3.64e-07 0.2 6.1e-07 nan 1e5\n"
 raw wrong_columns.txt "idx tin vout tout vin ftone\n0 1.14e-07 0.1 3.6e-07 0.1 1e5\n"
 raw backwards.txt "idx tin vin tout vout ftone\n0 3.64e-07 0.1 3.6e-07 0.1 1e5\n1 1.14e-07 0.2 6.1e-07 0.2 1e5\n"
+
+# Loop records of a known two-pole loop T = T0 / ((1 + s/p1)(1 + s/p2)), as the
+# stability bench writes them: an amplifier of transconductance T/Zpar driving its
+# own output resistance Zo and the network ZL, probed between the two.
+proc loop_record {folder name t0 p1_hz p2_hz {sign 1}} {
+    global here pi
+    file mkdir [file join $here $folder]
+    set zo 100e3
+    set zl 50e3
+    set zpar [expr {$zo * $zl / ($zo + $zl)}]
+    set y [expr {1 / $zo + 1 / $zl}]
+    set channel [open [file join $here $folder $name] w]
+    puts $channel "frequency va_re va_im vb_re vb_im ip_re ip_im"
+    for {set k 0} {$k <= 105} {incr k} {
+        set f [expr {10e3 * 10 ** ($k / 20.0)}]
+        # T = t0 / ((1 + j f/p1)(1 + j f/p2)), written out in real arithmetic
+        set a [expr {1.0}]
+        set b [expr {$f / $p1_hz}]
+        set c [expr {1.0}]
+        set d [expr {$f / $p2_hz}]
+        set den_re [expr {$a * $c - $b * $d}]
+        set den_im [expr {$a * $d + $b * $c}]
+        set norm [expr {$den_re ** 2 + $den_im ** 2}]
+        set t_re [expr {$sign * $t0 * $den_re / $norm}]
+        set t_im [expr {-$sign * $t0 * $den_im / $norm}]
+        # p + Y, with p = T / Zpar
+        set q_re [expr {$t_re / $zpar + $y}]
+        set q_im [expr {$t_im / $zpar}]
+        set qn [expr {$q_re ** 2 + $q_im ** 2}]
+        set inv_re [expr {$q_re / $qn}]
+        set inv_im [expr {-$q_im / $qn}]
+        set vb_re [expr {$inv_re / $zo}]
+        set vb_im [expr {$inv_im / $zo}]
+        puts $channel [format "%.9e %.12e %.12e %.12e %.12e %.12e %.12e" $f \
+            [expr {$vb_re - 1}] $vb_im $vb_re $vb_im [expr {-$inv_re / $zl}] [expr {-$inv_im / $zl}]]
+    }
+    close $channel
+}
+
+# margins 55 and 70 degrees on two differential loops, 80 on a common-mode loop
+loop_record loops_a loop_dm_xota1_xph1.txt 1000 20e3 23.317e6
+loop_record loops_a loop_dm_xota2_xph1.txt 1000 20e3 51.445e6
+loop_record loops_a loop_cm_xota1_xph1.txt 1000 20e3 111.023e6
+# the same margins with the worst loop under the other name
+loop_record loops_b loop_dm_xota1_xph1.txt 1000 20e3 51.445e6
+loop_record loops_b loop_dm_xota2_xph1.txt 1000 20e3 23.317e6
+loop_record loops_b loop_cm_xota1_xph1.txt 1000 20e3 111.023e6
+# positive feedback at low frequency
+loop_record loops_inverted loop_dm_xota1_xph1.txt 1000 20e3 51.445e6 -1
+loop_record loops_inverted loop_cm_xota1_xph1.txt 1000 20e3 111.023e6
+# loop gain that never reaches 1 within the sweep
+loop_record loops_short loop_dm_xota1_xph1.txt 1e7 20e3 1e12
+loop_record loops_short loop_cm_xota1_xph1.txt 1000 20e3 111.023e6
+# a garbled record
+file mkdir [file join $here loops_garbled]
+file copy -force [file join $here loops_a loop_cm_xota1_xph1.txt] [file join $here loops_garbled loop_cm_xota1_xph1.txt]
+raw loops_garbled/loop_dm_xota1_xph1.txt "frequency va_re va_im vb_re vb_im ip_re ip_im\n1e4 1 2 3 4 5\n"
+
+# Start-up records: common-mode errors sampled at the end of each phase (115 and
+# 240 ns into every 250 ns cycle), the supply ramp ending at 10 us.
+proc startup_record {name cycles columns} {
+    global period here
+    set channel [open [file join $here $name] w]
+    puts $channel "idx t cm1 cm2 cm3 cm4"
+    set index 0
+    for {set n 0} {$n < $cycles} {incr n} {
+        foreach offset {115e-9 240e-9} {
+            set t [expr {$n * $period + $offset}]
+            set values {}
+            foreach column $columns {
+                lappend values [format %.6g [apply $column $t]]
+            }
+            puts $channel [format "%d %.12e %s" $index $t [join $values " "]]
+            incr index
+        }
+    }
+    close $channel
+}
+set quiet {t {expr {0.001}}}
+set until_17u3 {t {expr {$t < 17.3e-6 ? 0.03 : 0.005}}}
+set until_20u {t {expr {$t < 20e-6 ? 0.05 : 0.0}}}
+set until_15u {t {expr {$t < 15e-6 ? 0.05 : 0.0}}}
+set negative {t {expr {$t < 17.3e-6 ? -0.03 : -0.005}}}
+set blip {t {expr {$t < 12e-6 ? 0.05 : (abs($t - 15.24e-6) < 1e-9 ? 0.03 : 0.0)}}}
+set stuck {t {expr {0.03}}}
+
+# first in-band sample 17.365 us: 29.46 cycles after the ramp, so 30
+startup_record startup_step.txt 120 [list $until_17u3 $quiet $quiet $quiet]
+# a sample back out of band at 15.24 us: settled at 15.365 us, so 22
+startup_record startup_reexit.txt 120 [list $quiet $blip $quiet $quiet]
+# the slower column decides (20.115 us, so 41), whichever column it is
+startup_record startup_late1.txt 120 [list $until_20u $quiet $quiet $until_15u]
+startup_record startup_late4.txt 120 [list $until_15u $quiet $quiet $until_20u]
+# errors below the reference count as well: 30
+startup_record startup_negative.txt 120 [list $quiet $quiet $negative $quiet]
+# never within 20 mV
+startup_record startup_never.txt 120 [list $stuck $quiet $quiet $quiet]
+# ends before the ramp does
+startup_record startup_early.txt 30 [list $quiet $quiet $quiet $quiet]
+raw startup_garbled.txt "idx t cm1 cm2 cm3 cm4\n0 1.15e-07 0.01 0.01 0.01\n"
+
+# noise records: integrated held-phase output noise and a 1 pF reference at 300 K
+raw noise_ktc_only.txt "idx output_rms_v reference_rms_v reference_c_f\n0 0 6.435795988065502e-05 1e-12\n"
+raw noise_with_ota.txt "idx output_rms_v reference_rms_v reference_c_f\n0 3.1622776601683794e-04 6.435795988065502e-05 1e-12\n"
+raw noise_garbled.txt "idx output_rms_v reference_rms_v reference_c_f\n0 3.1e-04 nan 1e-12\n"
+raw noise_columns.txt "idx reference_rms_v output_rms_v reference_c_f\n0 6.4e-05 3.1e-04 1e-12\n"

@@ -1,0 +1,43 @@
+# Litaf: `make` runs the tone benches at typical, `make check` runs the tests and the sign-off
+
+SIGNOFF ?= signoff
+CONFIG := signoff/litaf.toml
+TONE_BENCHES := passband edge stop
+MAKEFLAGS += --jobs=3
+
+.PHONY: all response check test generated signoff bench clean
+
+all: response
+
+# one bench at one corner: make bench BENCH=stability CORNER=ss_cold
+BENCH ?= passband
+CORNER ?= tt
+bench:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+response: $(TONE_BENCHES:%=build/sim/%.tt.log)
+	@tclsh tools/response.tcl
+
+build/sim/%.tt.log: FORCE
+	@mkdir -p build/sim
+	$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 > $@.part && mv $@.part $@
+	@grep -v '^row' $@
+
+generated:
+	tclsh tools/gen_caparray.tcl
+	tclsh tools/gen_stability.tcl
+
+test:
+	tclsh tests/run.tcl
+
+signoff:
+	@$(SIGNOFF) run $(CONFIG); status=$$?; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+check: test
+	@$(MAKE) --no-print-directory --jobs=1 signoff
+
+clean:
+	rm -rf build
+
+FORCE:
