@@ -43,4 +43,23 @@ xctrh1 vtrh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.7 pF with xctrh2, trim 
 xctrh2 vtrh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ same as xctrh1
 xctrl1 vtrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.7 pF with xctrl2
 xctrl2 vtrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ same as xctrl1
+* wire load estimates, until drawn
+cw_iref iref vss 2f $ wire load estimate
+cw_vbn vbn vss 2f $ wire load estimate
+cw_nd1 nd1 vss 1f $ wire load estimate
+cw_vcn vcn vss 2f $ wire load estimate
+cw_nd2 nd2 vss 1f $ wire load estimate
+cw_vcp vcp vss 2f $ wire load estimate
+cw_vbp vbp vss 2f $ wire load estimate
+cw_pd1 pd1 vss 1f $ wire load estimate
+cw_nl1 nl1 vss 1f $ wire load estimate
+cw_nl2 nl2 vss 1f $ wire load estimate
+cw_nl3 nl3 vss 1f $ wire load estimate
+cw_vtrl vtrl vss 2f $ wire load estimate
+cw_vcmo vcmo vss 2f $ wire load estimate
+cw_vcmi vcmi vss 2f $ wire load estimate
+cw_vtrh vtrh vss 2f $ wire load estimate
+cw_nh3 nh3 vss 1f $ wire load estimate
+cw_nh2 nh2 vss 1f $ wire load estimate
+cw_nh1 nh1 vss 1f $ wire load estimate
 .ends bias

@@ -31,4 +31,16 @@ xsn_bn_o bn ph1 outn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xsp_bn_o bn ph1b outn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ switch to the output, p half for the high end of the swing
 xsn_bm_r bm ph2 vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bottom plate to vbn (~0.7 V): an NMOS alone conducts well
 xsn_bm_o bm ph1 cmc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bottom plate to the control node (~0.7 V): NMOS alone
+* wire load estimates, until drawn
+cw_outp outp vss 2f $ wire load estimate
+cw_cmc cmc vss 2f $ wire load estimate
+cw_outn outn vss 2f $ wire load estimate
+cw_ap ap vss 1f $ wire load estimate
+cw_am am vss 1f $ wire load estimate
+cw_an an vss 1f $ wire load estimate
+cw_vcmo vcmo vss 2f $ wire load estimate
+cw_vbn vbn vss 2f $ wire load estimate
+cw_bp bp vss 1f $ wire load estimate
+cw_bm bm vss 1f $ wire load estimate
+cw_bn bn vss 1f $ wire load estimate
 .ends cmfb

@@ -32,4 +32,18 @@ xb1 qba q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 xb2 qb ip qba vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xa2
 xb3 qb ip vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xa3
 xb4 qb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xa4
+* wire load estimates, until drawn
+cw_tail tail vss 1f $ wire load estimate
+cw_dp dp vss 1f $ wire load estimate
+cw_inp inp vss 2f $ wire load estimate
+cw_dn dn vss 1f $ wire load estimate
+cw_inn inn vss 2f $ wire load estimate
+cw_xp xp vss 1f $ wire load estimate
+cw_xn xn vss 1f $ wire load estimate
+cw_ip ip vss 1f $ wire load estimate
+cw_jn jn vss 1f $ wire load estimate
+cw_qa qa vss 1f $ wire load estimate
+cw_qb qb vss 2f $ wire load estimate
+cw_q q vss 2f $ wire load estimate
+cw_qba qba vss 1f $ wire load estimate
 .ends latch

@@ -112,7 +112,7 @@ xsr3n r4rn vcmi p1e p1eb vdd vss tgate_wide
 xsr4n r4rn g4n p2e p2eb vdd vss tgate_wide
 
 * trim: the p array feeds the summing node of outn, so a higher code raises outp - outn
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 g4n g4p p1 p1b p1e p1eb p2 p2b vcmo vcmi vtrh vtrl vdd vss trimdac
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 g4n g4p p1 p1b p1e p1eb p2 p2b p2e p2eb vcmo vcmi vtrh vtrl vdd vss trimdac
 
 * comparator
 xpre outp outn cpp cpn p1e p1eb p2 p2b calp calb vbn vcmo vdd vss preamp

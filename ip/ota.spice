@@ -18,4 +18,19 @@ xms1 s1 cmc vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 
 xms2 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 $ sink, centred in the whole filter at tt so the output CM lands on vcmo with the real bias and CMFB charge injection (about 0.8 of the vbn density for 10 uA)
 xcl1 outp vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 350 fF load per output: brings the OTA1 loop (feedback factor 0.9) to ~75 MHz so its phase margin clears 60 deg
 xcl2 outn vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 350 fF load per output: brings the OTA1 loop (feedback factor 0.9) to ~75 MHz so its phase margin clears 60 deg
+* wire load estimates, until drawn
+cw_tail tail vss 1f $ wire load estimate
+cw_vbn vbn vss 2f $ wire load estimate
+cw_f1 f1 vss 1f $ wire load estimate
+cw_inp inp vss 2f $ wire load estimate
+cw_f2 f2 vss 1f $ wire load estimate
+cw_inn inn vss 2f $ wire load estimate
+cw_vbp vbp vss 2f $ wire load estimate
+cw_outn outn vss 2f $ wire load estimate
+cw_vcp vcp vss 2f $ wire load estimate
+cw_outp outp vss 2f $ wire load estimate
+cw_vcn vcn vss 2f $ wire load estimate
+cw_s1 s1 vss 1f $ wire load estimate
+cw_s2 s2 vss 1f $ wire load estimate
+cw_cmc cmc vss 2f $ wire load estimate
 .ends ota

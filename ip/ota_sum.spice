@@ -16,4 +16,19 @@ xmnc1 outn vcn s1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58
 xmnc2 outp vcn s2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NMOS cascode 20 uA at the vcn density (4/0.5 per 10 uA)
 xms1 s1 cmc vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=1 ad=1.798 as=1.798 pd=12.98 ps=12.98 $ sink, centred in the whole filter at tt so the output CM lands on vcmo with the real bias and CMFB charge injection (about 0.8 of the vbn density for 20 uA)
 xms2 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=6.2 l=1 ad=1.798 as=1.798 pd=12.98 ps=12.98 $ sink, centred in the whole filter at tt so the output CM lands on vcmo with the real bias and CMFB charge injection (about 0.8 of the vbn density for 20 uA)
+* wire load estimates, until drawn
+cw_tail tail vss 1f $ wire load estimate
+cw_vbn vbn vss 2f $ wire load estimate
+cw_f1 f1 vss 1f $ wire load estimate
+cw_inp inp vss 2f $ wire load estimate
+cw_f2 f2 vss 1f $ wire load estimate
+cw_inn inn vss 2f $ wire load estimate
+cw_vbp vbp vss 2f $ wire load estimate
+cw_outn outn vss 2f $ wire load estimate
+cw_vcp vcp vss 2f $ wire load estimate
+cw_outp outp vss 2f $ wire load estimate
+cw_vcn vcn vss 2f $ wire load estimate
+cw_s1 s1 vss 1f $ wire load estimate
+cw_s2 s2 vss 1f $ wire load estimate
+cw_cmc cmc vss 2f $ wire load estimate
 .ends ota_sum

@@ -2,14 +2,13 @@
 .subckt preamp inp inn outp outn ph1e ph1eb ph2 ph2b cal calb vbn vcmo vdd vss
 
 * input switches, cal then ph1e
+* The ph1e switch has no PMOS half because the random part of its charge lands on the held gate.
 xscn inp cal sinp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, LVT so a mid-rail level passes at ss_cold
 xscp inp calb sinp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum LVT size
 xsdn inn cal sinn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xscn
 xsdp inn calb sinn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xscp
-xspn sinp ph1e gp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, little charge left on the gate at ph1e fall
-xspp sinp ph1eb gp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum LVT size, offsets the feedthrough of xspn
+xspn sinp ph1e gp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum and NMOS only, its charge mismatch at ph1e fall is not auto-zeroed
 xsnn sinn ph1e gn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xspn
-xsnp sinn ph1eb gn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xspp
 
 * auto-zero switches
 xzpn gp ph2 vcmo vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, settles a 20 fF gate well inside ph2
@@ -43,4 +42,18 @@ xrnp outn ph2b vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0
 
 cop op vss 10f $ wire load estimate
 con on vss 10f $ wire load estimate
+* wire load estimates, until drawn
+cw_inp inp vss 2f $ wire load estimate
+cw_sinp sinp vss 1f $ wire load estimate
+cw_inn inn vss 2f $ wire load estimate
+cw_sinn sinn vss 1f $ wire load estimate
+cw_gp gp vss 1f $ wire load estimate
+cw_gn gn vss 1f $ wire load estimate
+cw_vcmo vcmo vss 2f $ wire load estimate
+cw_vbn vbn vss 2f $ wire load estimate
+cw_tb tb vss 1f $ wire load estimate
+cw_tail tail vss 1f $ wire load estimate
+cw_cm cm vss 1f $ wire load estimate
+cw_outp outp vss 2f $ wire load estimate
+cw_outn outn vss 2f $ wire load estimate
 .ends preamp

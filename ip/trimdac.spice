@@ -1,5 +1,5 @@
 * Litaf 6-bit capacitor trim DAC
-.subckt trimdac t0 t1 t2 t3 t4 t5 sump sumn ph1 ph1b ph1e ph1eb ph2 ph2b vcmo vcmi vtrh vtrl vdd vss
+.subckt trimdac t0 t1 t2 t3 t4 t5 sump sumn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vcmo vcmi vtrh vtrl vdd vss
 
 * bit inverters
 xinv0n tb0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
@@ -68,7 +68,14 @@ xs1p5p lp5 ph1b vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 * p side common plate
 xrstpn cp ph1e vcmi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for low charge injection, settles in a few ns
 xrstpp cp ph1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pairs with the nmos for a flat on-resistance
-xcsp cp sump sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ series unit, keeps the summing-node load under 53 fF
+xcsp cp rp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ series unit, keeps the summing-node load under 53 fF
+* The series unit's far plate is switched like every summer input. Left on the summing
+* node through ph1, the reset would pull the ph2 charge back out while the output is held.
+xsp1n rp ph2e sump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ to the summing node on ph2e, minimum: 53 fF settles in a few ns
+xsp1p rp ph2eb sump vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pairs with the nmos
+xsp2n rp ph1e vcmi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ to vcmi on ph1e, as the reset
+xsp2p rp ph1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pairs with the nmos
+cw_rp rp vss 2f $ wire load estimate
 
 * p side array
 xcp0_0 lp0 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
@@ -189,7 +196,12 @@ xs1n5p ln5 ph1b vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 * n side common plate
 xrstnn cn ph1e vcmi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for low charge injection, settles in a few ns
 xrstnp cn ph1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pairs with the nmos for a flat on-resistance
-xcsn cn sumn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ series unit, keeps the summing-node load under 53 fF
+xcsn cn rn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ series unit, keeps the summing-node load under 53 fF
+xsn1n rn ph2e sumn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ to the summing node on ph2e, minimum: 53 fF settles in a few ns
+xsn1p rn ph2eb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pairs with the nmos
+xsn2n rn ph1e vcmi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ to vcmi on ph1e, as the reset
+xsn2p rn ph1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pairs with the nmos
+cw_rn rn vss 2f $ wire load estimate
 
 * n side array
 xcn0_0 ln0 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
@@ -255,4 +267,49 @@ xcn5_28 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
 xcn5_29 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
 xcn5_30 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
 xcn5_31 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+* wire load estimates, until drawn
+cw_tb0 tb0 vss 1f $ wire load estimate
+cw_t0 t0 vss 2f $ wire load estimate
+cw_tb1 tb1 vss 1f $ wire load estimate
+cw_t1 t1 vss 2f $ wire load estimate
+cw_tb2 tb2 vss 1f $ wire load estimate
+cw_t2 t2 vss 2f $ wire load estimate
+cw_tb3 tb3 vss 1f $ wire load estimate
+cw_t3 t3 vss 2f $ wire load estimate
+cw_tb4 tb4 vss 1f $ wire load estimate
+cw_t4 t4 vss 2f $ wire load estimate
+cw_tb5 tb5 vss 1f $ wire load estimate
+cw_t5 t5 vss 2f $ wire load estimate
+cw_sp0 sp0 vss 1f $ wire load estimate
+cw_vtrh vtrh vss 2f $ wire load estimate
+cw_vtrl vtrl vss 2f $ wire load estimate
+cw_lp0 lp0 vss 1f $ wire load estimate
+cw_vcmo vcmo vss 2f $ wire load estimate
+cw_sp1 sp1 vss 1f $ wire load estimate
+cw_lp1 lp1 vss 1f $ wire load estimate
+cw_sp2 sp2 vss 1f $ wire load estimate
+cw_lp2 lp2 vss 1f $ wire load estimate
+cw_sp3 sp3 vss 1f $ wire load estimate
+cw_lp3 lp3 vss 1f $ wire load estimate
+cw_sp4 sp4 vss 1f $ wire load estimate
+cw_lp4 lp4 vss 1f $ wire load estimate
+cw_sp5 sp5 vss 1f $ wire load estimate
+cw_lp5 lp5 vss 1f $ wire load estimate
+cw_cp cp vss 1f $ wire load estimate
+cw_vcmi vcmi vss 2f $ wire load estimate
+cw_sump sump vss 2f $ wire load estimate
+cw_sn0 sn0 vss 1f $ wire load estimate
+cw_ln0 ln0 vss 1f $ wire load estimate
+cw_sn1 sn1 vss 1f $ wire load estimate
+cw_ln1 ln1 vss 1f $ wire load estimate
+cw_sn2 sn2 vss 1f $ wire load estimate
+cw_ln2 ln2 vss 1f $ wire load estimate
+cw_sn3 sn3 vss 1f $ wire load estimate
+cw_ln3 ln3 vss 1f $ wire load estimate
+cw_sn4 sn4 vss 1f $ wire load estimate
+cw_ln4 ln4 vss 1f $ wire load estimate
+cw_sn5 sn5 vss 1f $ wire load estimate
+cw_ln5 ln5 vss 1f $ wire load estimate
+cw_cn cn vss 1f $ wire load estimate
+cw_sumn sumn vss 2f $ wire load estimate
 .ends trimdac

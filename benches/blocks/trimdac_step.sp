@@ -30,12 +30,16 @@ vph1e ph1es 0 pulse(0 {vdd} 0 {tr} {tr} 113.5n 250n)
 vph1eb ph1ebs 0 pulse({vdd} 0 0 {tr} {tr} 113.5n 250n)
 vph2 ph2s 0 pulse(0 {vdd} 125n {tr} {tr} 116.5n 250n)
 vph2b ph2bs 0 pulse({vdd} 0 125n {tr} {tr} 116.5n 250n)
+vph2e ph2es 0 pulse(0 {vdd} 125n {tr} {tr} 113.5n 250n)
+vph2eb ph2ebs 0 pulse({vdd} 0 125n {tr} {tr} 113.5n 250n)
 rph1 ph1s ph1 50
 rph1b ph1bs ph1b 50
 rph1e ph1es ph1e 50
 rph1eb ph1ebs ph1eb 50
 rph2 ph2s ph2 50
 rph2b ph2bs ph2b 50
+rph2e ph2es ph2e 50
+rph2eb ph2ebs ph2eb 50
 
 * trim code
 vt0 t0 0 {vdd*bit0}
@@ -50,7 +54,7 @@ vsump sump vcmi 0
 vsumn sumn vcmi 0
 
 * device under test
-xdut t0 t1 t2 t3 t4 t5 sump sumn ph1 ph1b ph1e ph1eb ph2 ph2b vcmo vcmi vtrh vtrl vdd 0 trimdac
+xdut t0 t1 t2 t3 t4 t5 sump sumn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vcmo vcmi vtrh vtrl vdd 0 trimdac
 
 * saved nodes
 .save i(vsump) i(vsumn) vdd
