@@ -2,7 +2,7 @@
 
 * parameters
 .param ftone=200k settle=80 record=40
-.param amplitude=0.25 supply_start={vdd} ramp_time=1n trim_code=32
+.param amplitude=0.25 supply_start={vdd} ramp_time=1n trim_code=32 calibrate=0
 .param tstop={(settle + record + 1) * 250n}
 .csparam tone_hz={ftone}
 .csparam settle_cycles={settle}

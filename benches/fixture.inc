@@ -1,6 +1,6 @@
 * Litaf bench fixture: supply, reference, clocks, prefilter, ADC load
 * The deck sets ftone and amplitude (tone), supply_start and ramp_time (the supply steps
-* from supply_start to vdd over ramp_time) and trim_code before including this file.
+* from supply_start to vdd over ramp_time), trim_code and calibrate before including this file.
 
 .param period=250n
 .param vcm={vdd/2}
@@ -20,8 +20,8 @@ rph1e ph1e_src ph1e 100
 rph2 ph2_src ph2 100
 rph2e ph2e_src ph2e 100
 
-* normal mode, trim code from the deck, each bit through 1 kohm
-vcal cal_src 0 0
+* calibration level (0 or 1) and trim code from the deck, each through 1 kohm
+vcal cal_src 0 {vdd * calibrate}
 rcal cal_src cal 1k
 vtrim5 trim5_src 0 {vdd * (floor(trim_code / 32) - 2 * floor(trim_code / 64))}
 vtrim4 trim4_src 0 {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}

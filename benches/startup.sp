@@ -1,7 +1,7 @@
 * Litaf start-up bench: 10 us supply ramp, then cycles until every OTA output common mode holds
 
 * parameters
-.param ftone=100k amplitude=0 supply_start=0 ramp_time=10u trim_code=32
+.param ftone=100k amplitude=0 supply_start=0 ramp_time=10u trim_code=32 calibrate=0
 .param cycles=150
 .param tstop={cycles * 250n}
 .csparam cycles_run={cycles}

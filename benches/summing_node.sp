@@ -1,7 +1,7 @@
 * Litaf summing-node bench: OTA4's virtual-ground common mode and tail voltage over one clock cycle
 
 * parameters
-.param ftone=100k amplitude=0.25 supply_start={vdd} ramp_time=1n trim_code=32
+.param ftone=100k amplitude=0.25 supply_start={vdd} ramp_time=1n trim_code=32 calibrate=0
 .param cycles=24
 
 * bench and device under test

@@ -1,7 +1,9 @@
-* Litaf trim bench: held output with the input at common mode, at trim codes 0, 31, 32 and 63
+* Litaf trim bench: held output and comparator decision in calibration, at trim codes 0, 31, 32 and 63
 
 * parameters
-.param ftone=100k amplitude=0 supply_start={vdd} ramp_time=1n trim_code=32
+* Calibration is on, so the input plates take vcmo: the 1 Vpp tone on the pins must not
+* reach the output.
+.param ftone=100k amplitude=0.25 supply_start={vdd} ramp_time=1n trim_code=32 calibrate=1
 .param cycles=12
 
 * bench and device under test
@@ -9,7 +11,7 @@
 .include $ROOT/ip/litaf.spice
 
 * saved nodes
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(cmp)
 
 .tran 2n {cycles * 250n}
 .control
@@ -21,8 +23,10 @@ foreach code 0 31 32 63
   run
   let held = v(outp) - v(outn)
   meas tran out_v find held at=2860n
+  meas tran cmp_v find v(cmp) at=2930n
   let out_mv_code$code = out_v * 1000
-  print out_mv_code$code
+  let decision_code$code = floor(cmp_v / supply + 0.5)
+  print out_mv_code$code decision_code$code
 end
 .endc
 .end
