@@ -5,7 +5,7 @@ CONFIG := signoff/litaf.toml
 TONE_BENCHES := passband edge stop
 MAKEFLAGS += --jobs=3
 
-.PHONY: all response check test generated signoff bench clean
+.PHONY: all response check test generated signoff bench blocks clean
 
 all: response
 
@@ -22,6 +22,15 @@ build/sim/%.tt.log: FORCE
 	@mkdir -p build/sim
 	$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 > $@.part && mv $@.part $@
 	@grep -v '^row' $@
+
+# each block's own bench at tt, plain ngspice from the project root
+BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
+blocks: $(BLOCK_BENCHES:benches/blocks/%.sp=build/blocks/%.log)
+
+build/blocks/%.log: benches/blocks/%.sp FORCE
+	@mkdir -p build/blocks
+	ngspice -b $< > $@ 2>&1
+	@grep -E '^[a-z_0-9:]+ *[a-z_0-9]* = ' $@ || true
 
 generated:
 	tclsh tools/gen_caparray.tcl

@@ -1,4 +1,4 @@
-* ota_gain: DC gain of ota and ota_sum across the +/-0.26 V per-side output swing, supply current, output common mode
+* OTA DC gain across the +-0.26 V swing per side, supply current and output common mode
 * include
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ip/ota.spice

@@ -1,5 +1,4 @@
-* ota_loop: differential and common-mode loop gain (Tian / Middlebrook double injection) of OTA1 and OTA4 in each phase
-* Prints per configuration, then the least pm_dm_deg and pm_cm_deg over all four, ugf_mhz of OTA1 (ph2) and of OTA4 (ph2).
+* OTA1 and OTA4 differential and common-mode loop gain in each phase, ideal capacitors
 * include
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ip/ota.spice

@@ -19,16 +19,17 @@ the sequencer and the datasheet. `signoff/pending` lists everything that is not 
 ## Block diagram
 
 ```
-             ph1 ph2 ph1e ph2e cal                    trim[5:0]
-                     |                                    |
-                  clkdrv --- phases and complements    trimdac --(ph2)--+
-                                                                          |
- inp/inn -+-[Ca 5]---> OTA1 (CF1 17) --f1--[2+2]--+                        v
-          |                                        +--> OTA4 summer (CF4 4, CF4' 4) --> outp/outn
-          +-[Cb2 4]--> OTA3 (CF3 16) --f2--[2+2]--+                        |
-                        ^        |                                          +--> preamp --> latch --> cmp
-                        +-[Cs 9]-+-[Cb1 3]--> OTA2 (CF2 11) --s--+
-                        +-----------------------------------------+
+             ph1 ph2 ph1e ph2e cal                      trim[5:0]
+                     |                                      |
+                  clkdrv (phases and complements)        trimdac (ph2)
+                                                            |
+ inp/inn -+-[Ca 5]---> OTA1 (CF1 17) --f1--[2 + 2]---+      v
+          |                                           +--> OTA4 summer (CF4 4, CF4' 4) --> outp/outn
+          +-[Cb2 4]--> OTA3 (CF3 16) --f2--[2 + 2]---+                        |
+                        ^                  |                                   +--> preamp --> latch --> cmp
+                        |               [Cb1 3]
+                        +--[Cs 9]-- s -- OTA2 (CF2 11)
+
  iref --> bias: vbn vcn vbp vcp, and from a poly ladder vcmo vcmi vtrh vtrl
 ```
 
@@ -37,7 +38,30 @@ switched-capacitor common-mode feedback cell (`cmfb`, `cmfb_sum`).
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the transistor schematic (no layout yet), with estimated wire loads. Min and
+max are over the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R
+and C) and ff_hot (1.98 V, 125 C, low R and C). "Sign-off run" is `signoff run
+signoff/litaf.toml` of 2026-12-22 at 14:27; the other runs are `signoff sim` of the same day.
+
+| Parameter | Min | Typ | Max | Unit | Limit | Run |
+|---|---|---|---|---|---|---|
+| Gain at 100 kHz, 1 Vpp | -0.311 | -0.303 | -0.300 | dB | -0.5 to 0.5 | sign-off run, passband |
+| Gain at 100 kHz, 5 mismatch draws at tt | -0.308 | | -0.298 | dB | -0.5 to 0.5 | sign-off run, passband |
+| Gain at 200 kHz | -0.190 | -0.172 | -0.169 | dB | -0.5 to 0.5 | sign-off run, edge |
+| Attenuation at 600 kHz | 40.78 | 40.78 | 40.94 | dB | at least 37 | sign-off run, stop |
+| THD, 1 Vpp at 100 kHz | -80.0 | -69.6 | -69.6 | dB | at most -60 | sign-off run, passband |
+| Supply power | | 1.007 | | mW | at most 1.5 | sign-off run, passband at tt |
+| Phase margin, differential, worst loop | 61.1 | 65.6 | 67.0 | deg | at least 60 | sign-off run, stability |
+| Phase margin, common mode, worst loop | 90.0 | 90.0 | 91.1 | deg | at least 45 | sign-off run, stability |
+| Start-up after the 10 us ramp | 1 | 1 | not settled at ff_hot | cycles | at most 100 | sign-off run, startup |
+| In-band SNR against 1 Vpp, estimate | 65.6 | 67.0 | 68.2 | dB | stretch, no limit | sign-off run, noise |
+| Trim step (codes 0 to 63) | | 1.50 | | mV | | trim_step at tt |
+| Trim range | | +-47.2 | | mV | | trim_step at tt |
+| OTA DC gain over +-0.26 V | | 63.8 | | dB | at least 60 | benches/blocks/ota_gain.sp at tt |
+
+The start-up row misses at ff_hot, where the OTA output common modes hold 15 to 34 mV above
+vcmo (`doc/failures/cmfb-output-common-mode.md`). In calibration mode the comparator decides
+correctly at +-0.72 mV on the held output (trim_step at tt, codes 31 and 32).
 
 ## Signals
 
