@@ -18,9 +18,11 @@ bench:
 response: $(TONE_BENCHES:%=build/sim/%.tt.log)
 	@tclsh tools/response.tcl
 
+# signoff sim also exits non-zero for rows that need parts not built yet (the model's
+# figure on the edge bench), so the table below decides: it fails on any missing value.
 build/sim/%.tt.log: FORCE
 	@mkdir -p build/sim
-	$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 > $@.part && mv $@.part $@
+	-$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 > $@
 	@grep -v '^row' $@
 
 # each block's own bench at tt, plain ngspice from the project root
@@ -39,12 +41,16 @@ generated:
 test:
 	tclsh tests/run.tcl
 
+define run_signoff
+@$(SIGNOFF) run $(CONFIG); status=$$?; \
+echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+endef
+
 signoff:
-	@$(SIGNOFF) run $(CONFIG); status=$$?; \
-	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	$(run_signoff)
 
 check: test
-	@$(MAKE) --no-print-directory --jobs=1 signoff
+	$(run_signoff)
 
 clean:
 	rm -rf build

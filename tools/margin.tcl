@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # Phase margins from Tian-probe loop records (voltage and current injection)
 
+source [file join [file dirname [info script]] table.tcl]
+
 namespace eval margin {
     variable columns {frequency va_re va_im vb_re vb_im ip_re ip_im}
 }
@@ -38,38 +40,17 @@ proc margin::loop_gain {va vb ip} {
 
 proc margin::read_loop {path} {
     variable columns
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set header {}
-    set points {}
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {$header eq ""} {
-            set header $fields
-            if {$header ne $columns} {
-                error "[file tail $path] line $number: expected the columns '$columns'"
-            }
-            continue
-        }
-        if {[llength $fields] != [llength $columns]} {
-            error "[file tail $path] line $number: expected [llength $columns] numbers"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
-                error "[file tail $path] line $number: '$field' is not a finite number"
-            }
-        }
-        lassign $fields frequency va_re va_im vb_re vb_im ip_re ip_im
-        lappend points [list $frequency [loop_gain [list $va_re $va_im] [list $vb_re $vb_im] [list $ip_re $ip_im]]]
+    if {[catch {table::read $path $columns} result]} {
+        error "[file tail $path] $result"
     }
-    if {[llength $points] < 2} {
+    lassign $result header rows
+    if {[llength $rows] < 2} {
         error "[file tail $path] holds no sweep"
+    }
+    set points {}
+    foreach row $rows {
+        lassign $row frequency va_re va_im vb_re vb_im ip_re ip_im
+        lappend points [list $frequency [loop_gain [list $va_re $va_im] [list $vb_re $vb_im] [list $ip_re $ip_im]]]
     }
     return $points
 }

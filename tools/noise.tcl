@@ -5,6 +5,8 @@
 # output noise of the filter held in its integrating phase (all four OTAs and the
 # phase-2 switches, from .noise) plus the kT/C sampled on phase 1, all folded into
 # half the clock rate, of which the 200 kHz band takes 2 * 200 kHz / 4 MHz.
+source [file join [file dirname [info script]] table.tcl]
+
 namespace eval noise {
     variable unit_f 53.0e-15
     variable feedback_units 4
@@ -17,29 +19,11 @@ namespace eval noise {
 }
 
 proc noise::read_record {path} {
-    if {![file isfile $path]} {
-        error "no record at $path"
+    lassign [table::read $path {idx output_rms_v reference_rms_v reference_c_f}] header rows
+    if {[llength $rows] != 1} {
+        error "expected one line of values in $path"
     }
-    set channel [open $path r]
-    set lines [lsearch -all -inline -not -regexp [split [read $channel] \n] {^\s*$}]
-    close $channel
-    if {[llength $lines] != 2} {
-        error "expected a header and one line of values in $path"
-    }
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set values [regexp -all -inline {\S+} [lindex $lines 1]]
-    if {$header ne {idx output_rms_v reference_rms_v reference_c_f}} {
-        error "expected the columns 'idx output_rms_v reference_rms_v reference_c_f'"
-    }
-    if {[llength $values] != 4} {
-        error "expected four numbers"
-    }
-    foreach value $values {
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "'$value' is not a finite number"
-        }
-    }
-    lassign $values index output reference capacitance
+    lassign [lindex $rows 0] index output reference capacitance
     if {!($reference > 0) || !($capacitance > 0) || $output < 0} {
         error "noise figures must be positive"
     }

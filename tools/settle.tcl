@@ -1,48 +1,20 @@
 #!/usr/bin/env tclsh
 # Clock cycles after the supply ramp until every column of a start-up record stays in its band
 
+source [file join [file dirname [info script]] table.tcl]
+
 namespace eval settle {}
 
 # A record is a header (idx t, then one column a signal, each an error from its
 # reference in volts) and one sample a line.
 proc settle::read_record {path} {
-    if {![file isfile $path]} {
-        error "no record at $path"
+    lassign [table::read $path] header rows
+    if {[lrange $header 0 1] ne {idx t} || [llength $header] < 3} {
+        error "expected the columns 'idx t' and at least one signal"
     }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set header {}
     set samples {}
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {$header eq ""} {
-            set header $fields
-            if {[lrange $header 0 1] ne {idx t} || [llength $header] < 3} {
-                error "line $number: expected the columns 'idx t' and at least one signal"
-            }
-            continue
-        }
-        if {[llength $fields] != [llength $header]} {
-            error "line $number: expected [llength $header] numbers"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
-                error "line $number: '$field' is not a finite number"
-            }
-        }
-        lappend samples [lrange $fields 1 end]
-    }
-    if {$header eq ""} {
-        error "empty record $path"
-    }
-    if {[llength $samples] == 0} {
-        error "record $path holds no samples"
+    foreach row $rows {
+        lappend samples [lrange $row 1 end]
     }
     return [list [lrange $header 2 end] $samples]
 }

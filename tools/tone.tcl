@@ -1,54 +1,18 @@
 #!/usr/bin/env tclsh
 # Tone gain, phase and distortion from a filter's clock-rate input and output samples
 
+source [file join [file dirname [info script]] table.tcl]
+
 namespace eval tone {
     variable columns {idx tin vin tout vout ftone}
     variable max_harmonic 9
 }
 
-# Reads a record written by a bench (ngspice wrdata with one scale): a header line
-# naming the columns, then one sample a line. Any doubt about the record is an error.
+# Reads a record written by a bench: the input pins and the held output, each with its
+# own sample times, and the tone frequency on every line.
 proc tone::read_record {path} {
     variable columns
-    if {![file isfile $path]} {
-        error "no record at $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set header {}
-    set rows {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {$header eq ""} {
-            set header [regexp -all -inline {\S+} $line]
-            if {$header ne $columns} {
-                error "line $number: expected the columns '$columns', found '$line'"
-            }
-            continue
-        }
-        if {[catch {llength $line} count] || $count != [llength $columns]} {
-            error "line $number: expected [llength $columns] numbers, found '$line'"
-        }
-        foreach field $line {
-            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
-                error "line $number: '$field' is not a finite number"
-            }
-        }
-        lappend rows $line
-    }
-    if {$header eq ""} {
-        error "empty record $path"
-    }
-    if {[llength $rows] == 0} {
-        error "record $path holds no samples"
-    }
+    lassign [table::read $path $columns] header rows
 
     set record [dict create tin {} vin {} tout {} vout {}]
     set frequency [lindex $rows 0 5]
