@@ -54,7 +54,7 @@ test tone-2.2 {a pure sine reads far below -100 dB of THD} {
 test tone-3.1 {off-bin record: gain within 0.01 dB} {
     near [dict get [extract off_bin.txt] gain_db] -3.0 0.01
 } 1
-test tone-3.2 {off-bin record: phase within 0.1 degree, lead is positive} {
+test tone-3.2 {off-bin record: phase within 0.1 degree, a phase advance reads positive} {
     near [dict get [extract off_bin.txt] phase_deg] 45.0 0.1
 } 1
 

@@ -10,7 +10,7 @@
 .temp 27
 * parameters: unit capacitor C = 53 fF; capacitors are per side
 .param vsup=1.8 vcmo={vsup/2} vcmi={5*vsup/9} C=53f
-* sources: supply, bench-only bias stand-in (10 uA into the reference devices of the project facts), ladder voltages
+* sources: supply, bench-only bias stand-in (10 uA into the reference devices that define vbn, vcn, vbp and vcp), ladder voltages
 vdd vdd 0 {vsup}
 vdda vdda 0 {vsup}
 ibn vdd vbn 10u
