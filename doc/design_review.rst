@@ -3,7 +3,8 @@ Litaf design review
 
 The plan was reviewed before any circuit was designed, against the specification alone.
 Each finding below gives the failing case, its severity, the fix taken into the plan, and
-the run that covers it. Figures name their run and their view. "Schematic" means the
+the run that covers it. Figures name their run and their view. "Sign-off run" is ``signoff run`` inside
+``bash .ci/run`` on a clean clone, 2026-12-22, 14:52. "Schematic" means the
 transistor netlists of ``ip/`` with estimated wire loads, before any layout.
 
 .. list-table::
@@ -71,7 +72,7 @@ transistor netlists of ``ip/`` with estimated wire loads, before any layout.
      - The CPU budget undercounted the whole-circuit runs.
      - minor
      - Each whole-circuit run is timed and held under 5 minutes on one thread.
-     - One passband run (161 cycles) at tt on one thread: 181 s wall (`signoff sim signoff/litaf.toml passband --corner tt`, with other runs sharing the machine). The whole sign-off run took 546 s for its spec group on 8 cores.
+     - One passband run (161 cycles) at tt on one thread: 181 s wall (`signoff sim signoff/litaf.toml passband --corner tt`, with other runs sharing the machine). In the sign-off run inside ``bash .ci/run`` on a clean clone, the spec group took 407 s on 8 cores and the whole of CI 7.7 minutes.
    * - R9
      - One OTA cell sees feedback factors from 0.22 to 0.9, and the hold phase was not checked.
      - minor

@@ -41,15 +41,16 @@ switched-capacitor common-mode feedback cell (`cmfb`, `cmfb_sum`).
 Figures are from the transistor schematic (no layout yet), with estimated wire loads. Min and
 max are over the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R
 and C) and ff_hot (1.98 V, 125 C, low R and C). "Sign-off run" is `signoff run
-signoff/litaf.toml` of 2026-12-22 at 14:27; the other runs are `signoff sim` of the same day.
+signoff/litaf.toml` inside `bash .ci/run` on a clean clone, 2026-12-22 at 14:52; the other
+runs are `signoff sim` of the same day.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|
 | Gain at 100 kHz, 1 Vpp | -0.311 | -0.303 | -0.300 | dB | -0.5 to 0.5 | sign-off run, passband |
 | Gain at 100 kHz, 5 mismatch draws at tt | -0.308 | | -0.298 | dB | -0.5 to 0.5 | sign-off run, passband |
-| Gain at 200 kHz | -0.190 | -0.172 | -0.169 | dB | -0.5 to 0.5 | sign-off run, edge |
+| Gain at 200 kHz | -0.191 | -0.172 | -0.169 | dB | -0.5 to 0.5 | sign-off run, edge |
 | Attenuation at 600 kHz | 40.78 | 40.78 | 40.94 | dB | at least 37 | sign-off run, stop |
-| THD, 1 Vpp at 100 kHz | -80.0 | -69.6 | -69.6 | dB | at most -60 | sign-off run, passband |
+| THD, 1 Vpp at 100 kHz | -80.0 | -70.1 | -70.1 | dB | at most -60 | sign-off run, passband |
 | Supply power | | 1.007 | | mW | at most 1.5 | sign-off run, passband at tt |
 | Phase margin, differential, worst loop | 61.1 | 65.6 | 67.0 | deg | at least 60 | sign-off run, stability |
 | Phase margin, common mode, worst loop | 90.0 | 90.0 | 91.1 | deg | at least 45 | sign-off run, stability |
