@@ -15,8 +15,6 @@
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 vlow low 0 0
-vvcmi vcmi_dc 0 {5 * vdd / 9}
-vvcmo vcmo_dc 0 {vdd / 2}
 iref vdd iref 10u
 
 * input pins at the common mode behind a noiseless prefilter

@@ -7,6 +7,9 @@
 * The bench resistors are noiseless, so that .noise sees only the IP.
 
 .global vcmi_dc vcmo_dc
+vvcmi vcmi_dc 0 {5 * vdd / 9}
+vvcmo vcmo_dc 0 {vdd / 2}
+
 .subckt ota_probe inp inn outp outn cmc vbn vbp vcn vcp vdd vss
 xamp inp inn ap an cmc vbn vbp vcn vcp vdd vss ota
 vp outp ap dc 0 ac 0

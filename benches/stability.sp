@@ -17,8 +17,6 @@
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
 vlow low 0 0
-vvcmi vcmi_dc 0 {5 * vdd / 9}
-vvcmo vcmo_dc 0 {vdd / 2}
 iref1 vdd iref1 10u
 iref2 vdd iref2 10u
 

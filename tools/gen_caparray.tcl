@@ -69,17 +69,5 @@ for {set i 1} {$i <= $dummies} {incr i} {
 }
 emit ".ends caparray"
 
-set target [file join [file dirname [info script]] .. ip caparray.spice]
-if {[lindex $argv 0] eq "--check"} {
-    set channel [open $target]
-    set committed [read $channel]
-    close $channel
-    if {$committed ne $text} {
-        puts stderr "gen_caparray: ip/caparray.spice is out of date with its generator"
-        exit 1
-    }
-    exit 0
-}
-set channel [open $target w]
-puts -nonewline $channel $text
-close $channel
+source [file join [file dirname [info script]] generated.tcl]
+write_generated $argv [file join [file dirname [info script]] .. ip caparray.spice] $text gen_caparray

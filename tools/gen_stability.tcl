@@ -26,17 +26,5 @@ if {[dict get $counts ota] != 3 || [dict get $counts ota_sum] != 1} {
     exit 1
 }
 
-set target [file join $root benches stability_network.inc]
-if {[lindex $argv 0] eq "--check"} {
-    set channel [open $target]
-    set committed [read $channel]
-    close $channel
-    if {$committed ne "[join $out \n]\n"} {
-        puts stderr "gen_stability: benches/stability_network.inc is out of date with ip/litaf.spice"
-        exit 1
-    }
-    exit 0
-}
-set channel [open $target w]
-puts $channel [join $out \n]
-close $channel
+source [file join $root tools generated.tcl]
+write_generated $argv [file join $root benches stability_network.inc] "[join $out \n]\n" gen_stability

@@ -47,6 +47,9 @@ proc margin::read_loop {path} {
     if {[llength $rows] < 2} {
         error "[file tail $path] holds no sweep"
     }
+    if {[catch {table::check_increasing $rows 0 frequency} result]} {
+        error "[file tail $path] $result"
+    }
     set points {}
     foreach row $rows {
         lassign $row frequency va_re va_im vb_re vb_im ip_re ip_im
@@ -74,9 +77,6 @@ proc margin::phase_margin {points name} {
             }
         } else {
             lassign $previous last_frequency last_magnitude last_phase
-            if {$frequency <= $last_frequency} {
-                error "$name: frequency does not increase"
-            }
             set phase [expr {$phase - 360 * round(($phase - $last_phase) / 360.0)}]
             if {$last_magnitude >= 1 && $magnitude < 1} {
                 set share [expr {log($last_magnitude) / (log($last_magnitude) - log($magnitude))}]

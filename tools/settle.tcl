@@ -12,6 +12,7 @@ proc settle::read_record {path} {
     if {[lrange $header 0 1] ne {idx t} || [llength $header] < 3} {
         error "expected the columns 'idx t' and at least one signal"
     }
+    table::check_increasing $rows 1 time
     set samples {}
     foreach row $rows {
         lappend samples [lrange $row 1 end]
@@ -24,14 +25,9 @@ proc settle::read_record {path} {
 proc settle::cycles {samples band after period} {
     set last_outside ""
     set settled_at ""
-    set previous_time ""
     set seen 0
     foreach sample $samples {
         set time [lindex $sample 0]
-        if {$previous_time ne "" && $time <= $previous_time} {
-            error "time does not increase ($previous_time, then $time)"
-        }
-        set previous_time $time
         if {$time < $after} {
             continue
         }

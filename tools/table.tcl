@@ -46,3 +46,15 @@ proc table::read {path {columns {}}} {
     }
     return [list $header $rows]
 }
+
+# Fails unless column index of the rows increases strictly from row to row.
+proc table::check_increasing {rows index name} {
+    set previous {}
+    foreach row $rows {
+        set value [lindex $row $index]
+        if {$previous ne "" && $value <= $previous} {
+            error "$name does not increase ($previous, then $value)"
+        }
+        set previous $value
+    }
+}

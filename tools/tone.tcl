@@ -30,15 +30,8 @@ proc tone::read_record {path} {
         error "tone frequency must be positive, found $frequency"
     }
     dict set record ftone [expr {double($frequency)}]
-    foreach column {tin tout} {
-        set previous {}
-        foreach time [dict get $record $column] {
-            if {$previous ne "" && $time <= $previous} {
-                error "$column does not increase ($previous, then $time)"
-            }
-            set previous $time
-        }
-    }
+    table::check_increasing $rows 1 tin
+    table::check_increasing $rows 3 tout
     return $record
 }
 
