@@ -5,7 +5,7 @@ CONFIG := signoff/litaf.toml
 TONE_BENCHES := passband edge stop
 MAKEFLAGS += --jobs=3
 
-.PHONY: all response check test generated signoff bench blocks clean
+.PHONY: all response check test generated signoff bench blocks crossings clean
 
 all: response
 
@@ -25,14 +25,28 @@ build/sim/%.tt.log: FORCE
 	-$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 > $@
 	@grep -v '^row' $@
 
-# each block's own bench at tt, plain ngspice from the project root
-BLOCK_BENCHES := $(wildcard benches/blocks/*.sp)
-blocks: $(BLOCK_BENCHES:benches/blocks/%.sp=build/blocks/%.log)
+# each block's own bench at tt, one seeded mismatch draw
+BLOCK_BENCHES := ota bias comparator trim
+blocks:
+	$(SIGNOFF) sim $(CONFIG) $(BLOCK_BENCHES) --corner tt --samples 1
 
-build/blocks/%.log: benches/blocks/%.sp FORCE
-	@mkdir -p build/blocks
-	ngspice -b $< > $@ 2>&1
-	@grep -E '^[a-z_0-9:]+ *[a-z_0-9]* = ' $@ || true
+# The crossings of the specification's ranges, outside CI: slow and cold at 1.98 V, fast and
+# hot at 1.62 V, and the passives skewed against the transistors. Each corner runs the block
+# benches with one mismatch draw and the whole filter without, then the figures go into
+# doc/crossings_figures.md, which doc/crossings.md discusses.
+CROSSINGS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high tt_r_high_c_low tt_r_low_c_high
+CROSSINGS_CONFIG := benches/crossings/crossings.toml
+crossings: $(CROSSINGS:%=build/crossings/%.blocks.log) $(CROSSINGS:%=build/crossings/%.filter.log)
+	tclsh tools/crossings.tcl $^ > build/crossings/figures.md
+	mv build/crossings/figures.md doc/crossings_figures.md
+
+build/crossings/%.blocks.log: FORCE
+	@mkdir -p build/crossings
+	-$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(BLOCK_BENCHES) --corner $* --samples 1 --out build/crossings/$*.blocks > $@ 2>&1
+
+build/crossings/%.filter.log: FORCE
+	@mkdir -p build/crossings
+	-$(SIGNOFF) sim $(CROSSINGS_CONFIG) startup passband --corner $* --samples 0 --out build/crossings/$*.filter > $@ 2>&1
 
 generated:
 	tclsh tools/gen_caparray.tcl

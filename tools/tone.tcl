@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Tone gain, phase and distortion from a filter's clock-rate input and output samples
 
+package require math::linearalgebra
 source [file join [file dirname [info script]] table.tcl]
 
 namespace eval tone {
@@ -35,75 +36,30 @@ proc tone::read_record {path} {
     return $record
 }
 
-# Solves the square system a x = b by Gaussian elimination with partial pivoting.
-proc tone::solve {a b} {
-    set n [llength $b]
-    for {set column 0} {$column < $n} {incr column} {
-        set pivot $column
-        set largest [expr {abs([lindex $a $column $column])}]
-        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
-            set value [expr {abs([lindex $a $row $column])}]
-            if {$value > $largest} {
-                set largest $value
-                set pivot $row
-            }
-        }
-        if {$largest < 1e-12} {
-            error "the fit is singular: the record cannot tell the harmonics apart"
-        }
-        if {$pivot != $column} {
-            set swap [lindex $a $column]
-            lset a $column [lindex $a $pivot]
-            lset a $pivot $swap
-            set swap [lindex $b $column]
-            lset b $column [lindex $b $pivot]
-            lset b $pivot $swap
-        }
-        set diagonal [lindex $a $column $column]
-        for {set row [expr {$column + 1}]} {$row < $n} {incr row} {
-            set factor [expr {[lindex $a $row $column] / $diagonal}]
-            if {$factor == 0} {
-                continue
-            }
-            for {set k $column} {$k < $n} {incr k} {
-                lset a $row $k [expr {[lindex $a $row $k] - $factor * [lindex $a $column $k]}]
-            }
-            lset b $row [expr {[lindex $b $row] - $factor * [lindex $b $column]}]
-        }
-    }
-    set x [lrepeat $n 0.0]
-    for {set row [expr {$n - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $b $row]
-        for {set k [expr {$row + 1}]} {$k < $n} {incr k} {
-            set sum [expr {$sum - [lindex $a $row $k] * [lindex $x $k]}]
-        }
-        lset x $row [expr {$sum / [lindex $a $row $row]}]
-    }
-    return $x
-}
-
 # Least-squares fit of dc + sum over k of A_k cos(k w t + phi_k), k = 1..harmonics.
 # Returns a list of {amplitude phase_rad} for k = 1..harmonics.
 proc tone::fit {times values frequency harmonics} {
     set pi [expr {acos(-1)}]
-    set size [expr {2 * $harmonics + 1}]
-    set normal [lrepeat $size [lrepeat $size 0.0]]
-    set right [lrepeat $size 0.0]
-    foreach t $times v $values {
+    set design {}
+    foreach t $times {
         set basis [list 1.0]
         for {set k 1} {$k <= $harmonics} {incr k} {
             set angle [expr {2 * $pi * $k * $frequency * $t}]
             lappend basis [expr {cos($angle)}] [expr {sin($angle)}]
         }
-        for {set i 0} {$i < $size} {incr i} {
-            set bi [lindex $basis $i]
-            lset right $i [expr {[lindex $right $i] + $bi * $v}]
-            for {set j 0} {$j < $size} {incr j} {
-                lset normal $i $j [expr {[lindex $normal $i $j] + $bi * [lindex $basis $j]}]
-            }
-        }
+        lappend design $basis
     }
-    set solution [solve $normal $right]
+
+    # The SVD solver returns a pseudo-inverse fit for a rank-deficient record, so the rank
+    # is checked first: such a record cannot tell the harmonics apart.
+    lassign [math::linearalgebra::determineSVD $design] left singular right
+    set largest [tcl::mathfunc::max {*}$singular]
+    set smallest [tcl::mathfunc::min {*}$singular]
+    if {!($largest > 0) || $smallest < 1e-9 * $largest} {
+        error "the fit is singular: the record cannot tell the harmonics apart"
+    }
+    set solution [math::linearalgebra::leastSquaresSVD $design $values]
+
     set result {}
     for {set k 1} {$k <= $harmonics} {incr k} {
         set a [lindex $solution [expr {2 * $k - 1}]]
