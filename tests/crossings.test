@@ -19,26 +19,26 @@ proc crossing_table {args} {
 }
 
 test crossings-1.1 {each corner is a column, in name order, and each figure stays under its own corner} {
-    set text [crossing_table crossings_hv.log crossings_lv.log]
+    set text [crossing_table crossings_hv.txt crossings_lv.txt]
     list [string match "*| Figure | ff_hot_lv | ss_cold_hv |*" $text] \
         [string match "*| thd_db | -64.25 | -71.5 |*" $text] \
         [string match "*| gain_db | -0.28 | -0.31 |*" $text]
 } {1 1 1}
 test crossings-1.2 {the logs can come in either order} {
-    expr {[crossing_table crossings_lv.log crossings_hv.log] eq [crossing_table crossings_hv.log crossings_lv.log]}
+    expr {[crossing_table crossings_lv.txt crossings_hv.txt] eq [crossing_table crossings_hv.txt crossings_lv.txt]}
 } 1
 test crossings-1.3 {a figure that a corner did not print says so, and is never a zero} {
     string match "*| thd_db | -64.25 | -71.5 | not printed |*" \
-        [crossing_table crossings_hv.log crossings_lv.log crossings_partial.log]
+        [crossing_table crossings_hv.txt crossings_lv.txt crossings_partial.txt]
 } 1
 test crossings-1.4 {a bench with one corner has one column} {
-    string match "*### startup*| settle_cycles | 12 |*" [crossing_table crossings_hv.log crossings_lv.log]
+    string match "*### startup*| settle_cycles | 12 |*" [crossing_table crossings_hv.txt crossings_lv.txt]
 } 1
 test crossings-2.1 {a garbled figure fails} {
-    lindex [crossing_table crossings_hv.log crossings_garbled.log] 0
+    lindex [crossing_table crossings_hv.txt crossings_garbled.txt] 0
 } failed
 test crossings-2.2 {a missing log fails} {
-    lindex [crossing_table crossings_hv.log no_such.log] 0
+    lindex [crossing_table crossings_hv.txt no_such.txt] 0
 } failed
 test crossings-2.3 {a log without figures fails} {
     lindex [crossing_table empty.txt] 0
