@@ -13,6 +13,8 @@
 * saved nodes
 .save v(xdut.f1p) v(xdut.f1n) v(xdut.sp) v(xdut.sn) v(xdut.f2p) v(xdut.f2n) v(outp) v(outn) v(xdut.vcmo)
 
+* KLU is faster on this size of circuit (it breaks .noise only)
+.option klu
 .tran 5n {tstop}
 .control
 run
