@@ -5,7 +5,7 @@ CONFIG := signoff/litaf.toml
 TONE_BENCHES := passband edge stop
 MAKEFLAGS += --jobs=3
 
-.PHONY: all response check test generated signoff bench blocks clean
+.PHONY: all response check test generated signoff bench blocks layout picture clean
 
 all: response
 
@@ -33,6 +33,18 @@ build/blocks/%.log: benches/blocks/%.sp FORCE
 	@mkdir -p build/blocks
 	ngspice -b $< > $@ 2>&1
 	@grep -E '^[a-z_0-9:]+ *[a-z_0-9]* = ' $@ || true
+
+# the capacitor array, drawn by the kit's Magic generator and our script into build/layout
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/caparray.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/caparray.tcl < /dev/null > build/layout.log 2>&1 \
+		|| { tail -20 build/layout.log; exit 1; }
+	@test -s build/layout/caparray.gds
+
+picture: layout
+	klayout -zz -r layout/picture.py -rd input=build/layout/caparray.gds -rd output=doc/caparray.png
 
 generated:
 	tclsh tools/gen_caparray.tcl

@@ -164,3 +164,38 @@ raw noise_ktc_only.txt "idx output_rms_v reference_rms_v reference_c_f\n0 0 6.43
 raw noise_with_ota.txt "idx output_rms_v reference_rms_v reference_c_f\n0 3.1622776601683794e-04 6.435795988065502e-05 1e-12\n"
 raw noise_garbled.txt "idx output_rms_v reference_rms_v reference_c_f\n0 3.1e-04 nan 1e-12\n"
 raw noise_columns.txt "idx reference_rms_v output_rms_v reference_c_f\n0 6.4e-05 3.1e-04 1e-12\n"
+
+# Capacitor array netlists: every group at its nominal unit count (m), plus named extras.
+# A 5 x 5 um unit is 53.8 fF to the ratio script.
+proc array_netlist {name extras {swap {}}} {
+    global here
+    set groups {
+        g1 f1 17  ra la 5  g2 s 11  rb1 lb1 3  g3 f2 16  rb2 lb2 4  rs ls 9
+        g4 w 4  r4a l4a 2  r4b l4b 2  r4c l4c 2  r4d l4d 2  r4r l4r 4
+    }
+    set text "* array case $name\n.subckt caparray\n"
+    set index 0
+    foreach side {p n} {
+        foreach {top bottom units} $groups {
+            if {[dict exists $swap $top]} {
+                set units [dict get $swap $top]
+            }
+            if {$units == 0} continue
+            append text "X[incr index] $top$side $bottom$side sky130_fd_pr__cap_mim_m3_1 l=5\n+ w=5 m=$units\n"
+        }
+    }
+    append text $extras
+    append text ".ends caparray\n"
+    raw $name $text
+}
+
+# 2.152 fF across Cb2 p (1.0% of its 215.2 fF), 9.146 fF across CF1 p (1.0%, so a reads
+# 0.990% low), 0.538 fF from ls n onto g4 n (0.5% of a summer input, 0.25% of CF4'),
+# and 10 fF from g1 p to vss, which is quiet
+array_netlist array_known.spice "Cw1 rb2p lb2p 2.152f\nCw2 g1p f1p 9.146e-15\nCw3 g4n lsn 0.538f\nCw4 g1p vss 10f\n"
+# Cb2 and Cs exchanged
+array_netlist array_swapped.spice "" {rb2 9 rs 4}
+# CF3 left out on both sides
+array_netlist array_missing_group.spice "" {g3 0}
+raw array_no_units.spice "* no array here\n.subckt caparray a b\nR1 a b 1k\n.ends caparray\n"
+raw array_garbled.spice "* capacitor without a value\n.subckt caparray\nX1 g1p f1p sky130_fd_pr__cap_mim_m3_1 l=5 w=5\nC1 g1p\n.ends caparray\n"
