@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/litaf.toml
+ARRAY_CONFIG := signoff/caparray.toml
 TONE_BENCHES := passband edge stop
 MAKEFLAGS += --jobs=3
 
@@ -12,7 +13,7 @@ all: response
 # one bench at one corner: make bench BENCH=stability CORNER=ss_cold
 BENCH ?= passband
 CORNER ?= tt
-bench:
+bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 response: $(TONE_BENCHES:%=build/sim/%.tt.log)
@@ -20,7 +21,7 @@ response: $(TONE_BENCHES:%=build/sim/%.tt.log)
 
 # signoff sim also exits non-zero for rows that need parts not built yet (the model's
 # figure on the edge bench), so the table below decides: it fails on any missing value.
-build/sim/%.tt.log: FORCE
+build/sim/%.tt.log: layout FORCE
 	@mkdir -p build/sim
 	-$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 > $@
 	@grep -v '^row' $@
@@ -53,15 +54,18 @@ generated:
 test:
 	tclsh tests/run.tcl
 
+# the whole-filter benches simulate the extracted array, so the layout is drawn first
 define run_signoff
-@$(SIGNOFF) run $(CONFIG); status=$$?; \
-echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+@$(SIGNOFF) run $(ARRAY_CONFIG); array=$$?; \
+$(SIGNOFF) run $(CONFIG); status=$$?; \
+echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+if [ $$array -ne 0 ]; then exit $$array; fi; exit $$status
 endef
 
-signoff:
+signoff: layout
 	$(run_signoff)
 
-check: test
+check: test layout
 	$(run_signoff)
 
 clean:
