@@ -2,17 +2,18 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/litaf.toml
+ARRAY_CONFIG := signoff/caparray.toml
 TONE_BENCHES := passband edge stop
 MAKEFLAGS += --jobs=3
 
-.PHONY: all response check test generated signoff bench blocks crossings clean
+.PHONY: all response check test generated signoff bench blocks crossings layout picture clean
 
 all: response
 
 # one bench at one corner: make bench BENCH=stability CORNER=ss_cold
 BENCH ?= passband
 CORNER ?= tt
-bench:
+bench: layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 response: $(TONE_BENCHES:%=build/sim/%.tt.log)
@@ -20,14 +21,14 @@ response: $(TONE_BENCHES:%=build/sim/%.tt.log)
 
 # signoff sim also exits non-zero for rows that need parts not built yet (the model's
 # figure on the edge bench), so the table below decides: it fails on any missing value.
-build/sim/%.tt.log: FORCE
+build/sim/%.tt.log: layout FORCE
 	@mkdir -p build/sim
 	-$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 > $@
 	@grep -v '^row' $@
 
 # each block's own bench at tt, one seeded mismatch draw
 BLOCK_BENCHES := ota bias comparator trim
-blocks:
+blocks: layout
 	$(SIGNOFF) sim $(CONFIG) $(BLOCK_BENCHES) --corner tt --samples 1
 
 # The crossings of the specification's ranges, outside CI: slow and cold at 1.98 V, fast and
@@ -40,13 +41,25 @@ crossings: $(CROSSINGS:%=build/crossings/%.blocks.log) $(CROSSINGS:%=build/cross
 	tclsh tools/crossings.tcl $^ > build/crossings/figures.md
 	mv build/crossings/figures.md doc/crossings_figures.md
 
-build/crossings/%.blocks.log: FORCE
+build/crossings/%.blocks.log: layout FORCE
 	@mkdir -p build/crossings
 	-$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(BLOCK_BENCHES) --corner $* --samples 1 --out build/crossings/$*.blocks > $@ 2>&1
 
-build/crossings/%.filter.log: FORCE
+build/crossings/%.filter.log: layout FORCE
 	@mkdir -p build/crossings
 	-$(SIGNOFF) sim $(CROSSINGS_CONFIG) startup passband --corner $* --samples 0 --out build/crossings/$*.filter > $@ 2>&1
+
+# the capacitor array, drawn by the kit's Magic generator and our script into build/layout
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/caparray.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/caparray.tcl < /dev/null > build/layout.log 2>&1 \
+		|| { tail -20 build/layout.log; exit 1; }
+	@test -s build/layout/caparray.gds
+
+picture: layout
+	klayout -zz -r layout/picture.py -rd input=build/layout/caparray.gds -rd output=doc/caparray.png
 
 generated:
 	tclsh tools/gen_caparray.tcl
@@ -55,15 +68,18 @@ generated:
 test:
 	tclsh tests/run.tcl
 
+# the whole-filter benches simulate the extracted array, so the layout is drawn first
 define run_signoff
-@$(SIGNOFF) run $(CONFIG); status=$$?; \
-echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+@$(SIGNOFF) run $(ARRAY_CONFIG); array=$$?; \
+$(SIGNOFF) run $(CONFIG); status=$$?; \
+echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+if [ $$array -ne 0 ]; then exit $$array; fi; exit $$status
 endef
 
-signoff:
+signoff: layout
 	$(run_signoff)
 
-check: test
+check: test layout
 	$(run_signoff)
 
 clean:
