@@ -1,6 +1,7 @@
 * Litaf bench fixture: supply, reference, clocks, prefilter, ADC load
 * The deck sets ftone and amplitude (tone), supply_start and ramp_time (the supply steps
 * from supply_start to vdd over ramp_time), trim_code and calibrate before including this file.
+* The half step is off unless the deck alters half_step (0 or 1).
 
 .param period=250n
 .param vcm={vdd/2}
@@ -35,6 +36,9 @@ rtrim3 trim3_src trim3 1k
 rtrim2 trim2_src trim2 1k
 rtrim1 trim1_src trim1 1k
 rtrim0 trim0_src trim0 1k
+.param half_step=0
+vhalf half_src 0 {vdd * half_step}
+rhalf half_src half 1k
 
 * 1 Vpp differential tone through the RC prefilter
 vsigp sigp 0 sin({vcm} {amplitude} {ftone})
@@ -45,7 +49,7 @@ cprep inp 0 100p
 cpren inn 0 100p
 
 * device under test
-xdut vdd 0 inp inn outp outn iref ph1 ph2 ph1e ph2e cal trim5 trim4 trim3 trim2 trim1 trim0 cmp litaf
+xdut vdd 0 inp inn outp outn iref ph1 ph2 ph1e ph2e cal trim5 trim4 trim3 trim2 trim1 trim0 half cmp litaf
 
 * ADC sampling capacitors
 cadcp outp 0 1p

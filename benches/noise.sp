@@ -23,7 +23,7 @@ rpre sig in 1k noisy=0
 cpre in 0 200p
 
 * device under test, trim at code 32
-xph2 vdd 0 in in outp outn iref low high low high low high low low low low low cmp litaf_probed
+xph2 vdd 0 in in outp outn iref low high low high low high low low low low low low cmp litaf_probed
 cadcp outp 0 1p
 cadcn outn 0 1p
 

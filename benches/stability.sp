@@ -28,8 +28,8 @@ cpre1 in1 0 200p
 cpre2 in2 0 200p
 
 * phase 1 held (ph1, ph1e high) and phase 2 held (ph2, ph2e high), trim at code 32
-xph1 vdd 0 in1 in1 out1p out1n iref1 high low high low low high low low low low low cmp1 litaf_probed
-xph2 vdd 0 in2 in2 out2p out2n iref2 low high low high low high low low low low low cmp2 litaf_probed
+xph1 vdd 0 in1 in1 out1p out1n iref1 high low high low low high low low low low low low cmp1 litaf_probed
+xph2 vdd 0 in2 in2 out2p out2n iref2 low high low high low high low low low low low low cmp2 litaf_probed
 cadc1p out1p 0 1p
 cadc1n out1n 0 1p
 cadc2p out2p 0 1p

@@ -25,8 +25,11 @@ xinb p1n p1nb vdd vss clkdrv_inv
 xgc p1b calb p1c vdd vss clkdrv_nor
 xicb2 p1c p1cb vdd vss clkdrv_inv
 
-* latch clock: high from the fall of ph1 to its next rise, only in calibration
-xgl p1 calb lclk vdd vss clkdrv_nor
+* latch clock, only in calibration
+* The latch evaluates from the fall of ph1e, while the preamplifier still tracks its input,
+* and is reset from the rise of ph2, when the preamplifier outputs are clamped to vcmo, so
+* the kick of the reset never lands on a held output.
+xgl p1e p2 calb lclk vdd vss clkdrv_nor3
 
 * wire load estimates of the long clock nets
 cw1 p1 vss 20f $ wire load estimate
@@ -55,3 +58,15 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, four times n width
 xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpa
 .ends clkdrv_nor
+
+.subckt clkdrv_nor3 a b c y vdd vss
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the latch clock, about 15 fF
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xna
+xnc y c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xna
+xpa mida a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series triple, six times n width
+xpb midb b mida vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xpa
+xpc y c midb vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xpa
+* wire load estimates, until drawn
+cw_mida mida vss 1f $ wire load estimate
+cw_midb midb vss 1f $ wire load estimate
+.ends clkdrv_nor3

@@ -1,6 +1,6 @@
 * Litaf third-order elliptic switched-capacitor low-pass, top level
 
-.subckt litaf vdd vss inp inn outp outn iref ph1 ph2 ph1e ph2e cal trim5 trim4 trim3 trim2 trim1 trim0 cmp
+.subckt litaf vdd vss inp inn outp outn iref ph1 ph2 ph1e ph2e cal trim5 trim4 trim3 trim2 trim1 trim0 half cmp
 
 * clocks and bias
 xclk ph1 ph2 ph1e ph2e cal p1 p1b p2 p2b p1e p1eb p2e p2eb p1n p1nb p1c p1cb calp calb lclk vdd vss clkdrv
@@ -112,9 +112,9 @@ xsr3n r4rn vcmi p1e p1eb vdd vss tgate_wide
 xsr4n r4rn g4n p2e p2eb vdd vss tgate_wide
 
 * trim: the p array feeds the summing node of outn, so a higher code raises outp - outn
-xtrim trim0 trim1 trim2 trim3 trim4 trim5 g4n g4p p1 p1b p1e p1eb p2 p2b p2e p2eb vcmo vcmi vtrh vtrl vdd vss trimdac
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 half g4n g4p p1 p1b p1e p1eb p2 p2b p2e p2eb vcmo vcmi vtrh vtrl vdd vss trimdac
 
 * comparator
-xpre outp outn cpp cpn p1e p1eb p2 p2b calp calb vbn vcmo vdd vss preamp
+xpre outp outn cpp cpn p1 p2 p2b calp calb vbn vcmo vdd vss preamp
 xlatch cpp cpn lclk cmp cmpb vdd vss latch
 .ends litaf

@@ -1,5 +1,5 @@
 * Litaf 6-bit capacitor trim DAC
-.subckt trimdac t0 t1 t2 t3 t4 t5 sump sumn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vcmo vcmi vtrh vtrl vdd vss
+.subckt trimdac t0 t1 t2 t3 t4 t5 half sump sumn ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb vcmo vcmi vtrh vtrl vdd vss
 
 * bit inverters
 xinv0n tb0 t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
@@ -68,7 +68,9 @@ xs1p5p lp5 ph1b vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 * p side common plate
 xrstpn cp ph1e vcmi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for low charge injection, settles in a few ns
 xrstpp cp ph1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pairs with the nmos for a flat on-resistance
-xcsp cp rp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ series unit, keeps the summing-node load under 53 fF
+* The series unit's top plate faces the summing node, so its bottom-plate parasitic
+* stays off the OTA4 input. On the common plate it only scales the step slightly.
+xcsp rp cp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ series unit, keeps the summing-node load under 53 fF
 * The series unit's far plate is switched like every summer input. Left on the summing
 * node through ph1, the reset would pull the ph2 charge back out while the output is held.
 xsp1n rp ph2e sump vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ to the summing node on ph2e, minimum: 53 fF settles in a few ns
@@ -78,69 +80,69 @@ xsp2p rp ph1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0
 cw_rp rp vss 2f $ wire load estimate
 
 * p side array
-xcp0_0 lp0 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp1_0 lp1 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp1_1 lp1 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp2_0 lp2 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp2_1 lp2 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp2_2 lp2 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp2_3 lp2 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp3_0 lp3 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp3_1 lp3 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp3_2 lp3 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp3_3 lp3 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp3_4 lp3 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp3_5 lp3 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp3_6 lp3 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp3_7 lp3 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_0 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_1 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_2 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_3 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_4 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_5 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_6 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_7 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_8 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_9 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_10 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_11 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_12 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_13 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_14 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp4_15 lp4 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_0 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_1 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_2 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_3 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_4 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_5 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_6 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_7 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_8 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_9 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_10 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_11 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_12 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_13 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_14 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_15 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_16 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_17 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_18 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_19 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_20 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_21 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_22 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_23 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_24 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_25 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_26 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_27 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_28 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_29 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_30 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcp5_31 lp5 cp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp0_0 cp lp0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp1_0 cp lp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp1_1 cp lp1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp2_0 cp lp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp2_1 cp lp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp2_2 cp lp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp2_3 cp lp2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp3_0 cp lp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp3_1 cp lp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp3_2 cp lp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp3_3 cp lp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp3_4 cp lp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp3_5 cp lp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp3_6 cp lp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp3_7 cp lp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_0 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_1 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_2 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_3 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_4 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_5 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_6 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_7 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_8 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_9 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_10 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_11 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_12 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_13 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_14 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp4_15 cp lp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_0 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_1 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_2 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_3 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_4 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_5 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_6 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_7 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_8 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_9 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_10 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_11 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_12 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_13 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_14 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_15 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_16 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_17 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_18 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_19 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_20 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_21 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_22 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_23 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_24 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_25 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_26 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_27 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_28 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_29 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_30 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcp5_31 cp lp5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
 
 * n side bit switches
 * the n side takes vtrl for a one, so its select gates are swapped
@@ -196,7 +198,7 @@ xs1n5p ln5 ph1b vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 * n side common plate
 xrstnn cn ph1e vcmi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum for low charge injection, settles in a few ns
 xrstnp cn ph1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pairs with the nmos for a flat on-resistance
-xcsn cn rn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ series unit, keeps the summing-node load under 53 fF
+xcsn rn cn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ series unit, keeps the summing-node load under 53 fF
 xsn1n rn ph2e sumn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ to the summing node on ph2e, minimum: 53 fF settles in a few ns
 xsn1p rn ph2eb sumn vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ pairs with the nmos
 xsn2n rn ph1e vcmi vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ to vcmi on ph1e, as the reset
@@ -204,69 +206,94 @@ xsn2p rn ph1eb vcmi vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0
 cw_rn rn vss 2f $ wire load estimate
 
 * n side array
-xcn0_0 ln0 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn1_0 ln1 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn1_1 ln1 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn2_0 ln2 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn2_1 ln2 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn2_2 ln2 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn2_3 ln2 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn3_0 ln3 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn3_1 ln3 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn3_2 ln3 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn3_3 ln3 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn3_4 ln3 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn3_5 ln3 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn3_6 ln3 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn3_7 ln3 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_0 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_1 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_2 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_3 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_4 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_5 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_6 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_7 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_8 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_9 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_10 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_11 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_12 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_13 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_14 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn4_15 ln4 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_0 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_1 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_2 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_3 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_4 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_5 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_6 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_7 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_8 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_9 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_10 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_11 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_12 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_13 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_14 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_15 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_16 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_17 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_18 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_19 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_20 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_21 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_22 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_23 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_24 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_25 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_26 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_27 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_28 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_29 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_30 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
-xcn5_31 ln5 cn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn0_0 cn ln0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn1_0 cn ln1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn1_1 cn ln1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn2_0 cn ln2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn2_1 cn ln2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn2_2 cn ln2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn2_3 cn ln2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn3_0 cn ln3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn3_1 cn ln3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn3_2 cn ln3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn3_3 cn ln3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn3_4 cn ln3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn3_5 cn ln3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn3_6 cn ln3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn3_7 cn ln3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_0 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_1 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_2 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_3 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_4 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_5 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_6 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_7 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_8 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_9 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_10 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_11 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_12 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_13 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_14 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn4_15 cn ln4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_0 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_1 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_2 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_3 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_4 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_5 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_6 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_7 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_8 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_9 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_10 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_11 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_12 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_13 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_14 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_15 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_16 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_17 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_18 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_19 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_20 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_21 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_22 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_23 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_24 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_25 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_26 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_27 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_28 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_29 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_30 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+xcn5_31 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
+* half step
+* One more unit a side, swung from vcmo to vtrh (vtrl on the n side) when half is high and
+* left at vcmo when it is low. Vcmo sits 21 ladder units from each tap, half the 42-unit swing
+* of a bit, so the unit adds exactly half a step with no new tap.
+xinvhn hb half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
+xinvhp hb half vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static input
+xshphn sph half vtrh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the bit selects
+xshphp sph hb vtrh vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pairs with the nmos for a flat on-resistance
+xsmphn sph hb vcmo vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the bit selects
+xsmphp sph half vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pairs with the nmos for a flat on-resistance
+xs2phn lph ph2 sph vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the bit switches
+xs2php lph ph2b sph vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pairs with the nmos for a flat on-resistance
+xs1phn lph ph1 vcmo vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the bit switches
+xs1php lph ph1b vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pairs with the nmos for a flat on-resistance
+xcph cp lph sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, half step
+xslnhn snh half vtrl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the bit selects
+xslnhp snh hb vtrl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pairs with the nmos for a flat on-resistance
+xsmnhn snh hb vcmo vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the bit selects
+xsmnhp snh half vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pairs with the nmos for a flat on-resistance
+xs2nhn lnh ph2 snh vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the bit switches
+xs2nhp lnh ph2b snh vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pairs with the nmos for a flat on-resistance
+xs1nhn lnh ph1 vcmo vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the bit switches
+xs1nhp lnh ph1b vcmo vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pairs with the nmos for a flat on-resistance
+xcnh cn lnh sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit, half step
+
 * wire load estimates, until drawn
 cw_tb0 tb0 vss 1f $ wire load estimate
 cw_t0 t0 vss 2f $ wire load estimate
@@ -312,4 +339,10 @@ cw_sn5 sn5 vss 1f $ wire load estimate
 cw_ln5 ln5 vss 1f $ wire load estimate
 cw_cn cn vss 1f $ wire load estimate
 cw_sumn sumn vss 2f $ wire load estimate
+cw_half half vss 2f $ wire load estimate
+cw_hb hb vss 1f $ wire load estimate
+cw_sph sph vss 1f $ wire load estimate
+cw_lph lph vss 1f $ wire load estimate
+cw_snh snh vss 1f $ wire load estimate
+cw_lnh lnh vss 1f $ wire load estimate
 .ends trimdac
