@@ -1,0 +1,154 @@
+* Litaf trim bench: the summer with the trim DAC, held output against trim code and half step
+
+* Codes 31, 32, 0 and 63, then 31 with the half step, six cycles each, after six more
+* cycles of code 31 for the taps and common plates to settle from the operating point. The
+* summer has no memory, so every code shows fully in the next sample, and the output is read
+* late in ph1 of the last cycle of each code.
+.param period=250n
+.param cycles=6
+
+* supply, reference and bias
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+xbias iref vbn vcn vbp vcp vcmo vcmi vtrh vtrl vdd 0 bias
+.csparam supply={vdd}
+.csparam cycles={cycles}
+
+* four non-overlapping phases, 1 ns edges through 100 ohm
+vph1 ph1_src 0 pulse(0 {vdd} 0 1n 1n 116n {period})
+vph1e ph1e_src 0 pulse(0 {vdd} 0 1n 1n 113n {period})
+vph2 ph2_src 0 pulse(0 {vdd} 125n 1n 1n 116n {period})
+vph2e ph2e_src 0 pulse(0 {vdd} 125n 1n 1n 113n {period})
+rph1 ph1_src ph1 100
+rph1e ph1e_src ph1e 100
+rph2 ph2_src ph2 100
+rph2e ph2e_src ph2e 100
+vcal cal_src 0 {vdd}
+rcal cal_src cal 1k
+xclk ph1 ph2 ph1e ph2e cal p1 p1b p2 p2b p1e p1eb p2e p2eb p1n p1nb p1c p1cb calp calb lclk vdd 0 clkdrv
+
+* trim code and half step, changed early in ph1, each through 1 kohm
+vtrim0 trim0_src 0 pwl(0 {vdd*1} 3019n {vdd*1} 3020n {vdd*0} 6019n {vdd*0} 6020n {vdd*1})
+vtrim1 trim1_src 0 pwl(0 {vdd*1} 3019n {vdd*1} 3020n {vdd*0} 6019n {vdd*0} 6020n {vdd*1})
+vtrim2 trim2_src 0 pwl(0 {vdd*1} 3019n {vdd*1} 3020n {vdd*0} 6019n {vdd*0} 6020n {vdd*1})
+vtrim3 trim3_src 0 pwl(0 {vdd*1} 3019n {vdd*1} 3020n {vdd*0} 6019n {vdd*0} 6020n {vdd*1})
+vtrim4 trim4_src 0 pwl(0 {vdd*1} 3019n {vdd*1} 3020n {vdd*0} 6019n {vdd*0} 6020n {vdd*1})
+vtrim5 trim5_src 0 pwl(0 {vdd*0} 3019n {vdd*0} 3020n {vdd*1} 4519n {vdd*1} 4520n {vdd*0} 6019n {vdd*0} 6020n {vdd*1} 7519n {vdd*1} 7520n {vdd*0})
+vhalf half_src 0 pwl(0 {vdd*0} 7519n {vdd*0} 7520n {vdd*1})
+rtrim0 trim0_src trim0 1k
+rtrim1 trim1_src trim1 1k
+rtrim2 trim2_src trim2 1k
+rtrim3 trim3_src trim3 1k
+rtrim4 trim4_src trim4 1k
+rtrim5 trim5_src trim5 1k
+rhalf half_src half 1k
+
+* OTA4 and its common-mode feedback
+xota4 g4n g4p outp outn cm4 vbn vbp vcn vcp vdd 0 ota_sum
+xcmfb4 outp outn cm4 vcmo vbn p1 p1b p2 p2b vdd 0 cmfb_sum
+
+* CF4, 4 units a side
+xcf4p_1 g4p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf4p_2 g4p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf4p_3 g4p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf4p_4 g4p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf4n_1 g4n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf4n_2 g4n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf4n_3 g4n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf4n_4 g4n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* CF4', 4 units a side, samples -w on ph1 and takes it away on ph2
+xcf4rp_1 r4rp l4rp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf4rp_2 r4rp l4rp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf4rp_3 r4rp l4rp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf4rp_4 r4rp l4rp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf4rn_1 r4rn l4rn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf4rn_2 r4rn l4rn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf4rn_3 r4rn l4rn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcf4rn_4 r4rn l4rn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xsr1p l4rp outn p1 p1b vdd 0 tgate_wide
+xsr2p l4rp vcmo p2 p2b vdd 0 tgate_wide
+xsr3p r4rp vcmi p1e p1eb vdd 0 tgate_wide
+xsr4p r4rp g4p p2e p2eb vdd 0 tgate_wide
+xsr1n l4rn outp p1 p1b vdd 0 tgate_wide
+xsr2n l4rn vcmo p2 p2b vdd 0 tgate_wide
+xsr3n r4rn vcmi p1e p1eb vdd 0 tgate_wide
+xsr4n r4rn g4n p2e p2eb vdd 0 tgate_wide
+
+* the four summer inputs, 2 units a side, input plates at vcmo as in calibration
+xc4ap_1 r4ap vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc4ap_2 r4ap vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xs4ap1 r4ap vcmi p1e p1eb vdd 0 tgate
+xs4ap2 r4ap g4p p2e p2eb vdd 0 tgate
+xc4an_1 r4an vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc4an_2 r4an vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xs4an1 r4an vcmi p1e p1eb vdd 0 tgate
+xs4an2 r4an g4n p2e p2eb vdd 0 tgate
+xc4bp_1 r4bp vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc4bp_2 r4bp vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xs4bp1 r4bp vcmi p1e p1eb vdd 0 tgate
+xs4bp2 r4bp g4p p2e p2eb vdd 0 tgate
+xc4bn_1 r4bn vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc4bn_2 r4bn vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xs4bn1 r4bn vcmi p1e p1eb vdd 0 tgate
+xs4bn2 r4bn g4n p2e p2eb vdd 0 tgate
+xc4cp_1 r4cp vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc4cp_2 r4cp vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xs4cp1 r4cp vcmi p1e p1eb vdd 0 tgate
+xs4cp2 r4cp g4p p2e p2eb vdd 0 tgate
+xc4cn_1 r4cn vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc4cn_2 r4cn vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xs4cn1 r4cn vcmi p1e p1eb vdd 0 tgate
+xs4cn2 r4cn g4n p2e p2eb vdd 0 tgate
+xc4dp_1 r4dp vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc4dp_2 r4dp vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xs4dp1 r4dp vcmi p1e p1eb vdd 0 tgate
+xs4dp2 r4dp g4p p2e p2eb vdd 0 tgate
+xc4dn_1 r4dn vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xc4dn_2 r4dn vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xs4dn1 r4dn vcmi p1e p1eb vdd 0 tgate
+xs4dn2 r4dn g4n p2e p2eb vdd 0 tgate
+
+* trim DAC: the p array feeds the summing node of outn
+xtrim trim0 trim1 trim2 trim3 trim4 trim5 half g4n g4p p1 p1b p1e p1eb p2 p2b p2e p2eb vcmo vcmi vtrh vtrl vdd 0 trimdac
+
+* ADC sampling capacitors
+cadcp outp 0 1p
+cadcn outn 0 1p
+
+* saved nodes
+.save v(outp) v(outn)
+
+.tran 1n {6 * cycles * period} 0 1n
+.control
+run
+let held = v(outp) - v(outn)
+let out = vector(5)
+let s = 0
+while s lt 5
+  let at = ((s + 2) * cycles - 1) * 250n + 110n
+  meas tran held_v find held at=$&at
+  let out[s] = held_v * 1e3
+  let s = s + 1
+end
+let middle = (out[0] + out[1]) / 2
+let step_mid_mv = out[1] - out[0]
+let step_mean_mv = (out[3] - out[2]) / 63
+let range_low_mv = out[2] - middle
+let range_high_mv = out[3] - middle
+let half_step_mv = out[4] - out[0]
+let half_ratio = half_step_mv / step_mid_mv
+let out_mv_code31 = out[0]
+let out_mv_code32 = out[1]
+let out_mv_code0 = out[2]
+let out_mv_code63 = out[3]
+let out_mv_code31_half = out[4]
+print out_mv_code31 out_mv_code32 out_mv_code0 out_mv_code63 out_mv_code31_half
+echo step_mid_mv = $&step_mid_mv
+echo step_mean_mv = $&step_mean_mv
+echo range_low_mv = $&range_low_mv
+echo range_high_mv = $&range_high_mv
+echo half_step_mv = $&half_step_mv
+echo half_ratio = $&half_ratio
+.endc
+.end
