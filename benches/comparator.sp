@@ -168,6 +168,9 @@ while i le $pairs
   let above = floor(((middle_cycle + 12) * 250n + 110n) / step + 0.5)
   let held = v(op$&i) - v(on$&i)
   let gains[i - 1] = (held[$&above] - held[$&below]) / (24 * lsb)
+  let pair_offset_mv = offsets[i - 1] * 1e3
+  let pair_gain = gains[i - 1]
+  echo pair $&i offset_mv $&pair_offset_mv gain $&pair_gain
   let i = i + 1
 end
 
