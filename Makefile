@@ -26,14 +26,14 @@ build/sim/%.tt.log: layout FORCE
 	-$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 > $@
 	@grep -v '^row' $@
 
-# each block's own bench at tt, one seeded mismatch draw
+# each block's own bench at tt, two seeded mismatch draws
 BLOCK_BENCHES := ota bias comparator trim
 blocks: layout
-	$(SIGNOFF) sim $(CONFIG) $(BLOCK_BENCHES) --corner tt --samples 1
+	$(SIGNOFF) sim $(CONFIG) $(BLOCK_BENCHES) --corner tt --samples 2
 
 # The crossings of the specification's ranges, outside CI: slow and cold at 1.98 V, fast and
 # hot at 1.62 V, and the passives skewed against the transistors. Each corner runs the block
-# benches with one mismatch draw and the whole filter without, then the figures go into
+# benches with two mismatch draws and the whole filter without, then the figures go into
 # doc/crossings_figures.md, which doc/crossings.md discusses.
 CROSSINGS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high tt_r_high_c_low tt_r_low_c_high
 CROSSINGS_CONFIG := benches/crossings/crossings.toml
@@ -43,7 +43,7 @@ crossings: $(CROSSINGS:%=build/crossings/%.blocks.log) $(CROSSINGS:%=build/cross
 
 build/crossings/%.blocks.log: layout FORCE
 	@mkdir -p build/crossings
-	-$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(BLOCK_BENCHES) --corner $* --samples 1 --out build/crossings/$*.blocks > $@ 2>&1
+	-$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(BLOCK_BENCHES) --corner $* --samples 2 --out build/crossings/$*.blocks > $@ 2>&1
 
 build/crossings/%.filter.log: layout FORCE
 	@mkdir -p build/crossings
