@@ -1,5 +1,5 @@
 * Litaf bias generator and reference ladder
-.subckt bias iref vbn vcn vbp vcp vcmo vcmi vtrh vtrl vdd vss
+.subckt bias iref vbn vcn vbp vcp vcmr vcmo vcmi vtrh vtrl vdd vss
 
 * nmos reference
 xrn iref vbn vss sky130_fd_pr__res_high_po_0p35 l=27.5 $ 28 k, sets the nmos cascode drain near 0.25 V
@@ -10,15 +10,25 @@ xrcn iref vcn vss sky130_fd_pr__res_high_po_0p35 l=10 $ carries no dc, isolates 
 * pmos reference, fed by an nmos copy
 xmn2 nd2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA copy of the reference
 xmn2c vcp vcn nd2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the reference cascode
-xrp vbp vcp vss sky130_fd_pr__res_high_po_0p35 l=15.2 $ 16 k, sets the pmos cascode drain near vdd - 0.25 V
+xrp vbp vcp vss sky130_fd_pr__res_high_po_0p35 l=26.2 $ about 27 k: the OTA top sources sit about 0.35 V below vdd, for gain; 0.4 V would cut the swing at ss_cold
 xmp1c vbp vcp pd1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vcp reference cascode
 xmp1 pd1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vbp reference device
+
+* CMFB reference: a quarter-scale half of ota whose sink is diode-connected, so vcmr is the
+* sink gate voltage that balances the top source against half the tail at this corner
+xmrt rt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the ota tail, 10 uA
+xmri rf vcmi rt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ quarter of an input device, gate at the virtual ground level
+xmrp rf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ quarter of a top source, 11.9 uA
+xmrpc vcmr vcp rf vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ quarter of the PMOS cascode
+xmrnc vcmr vcn rs vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the NMOS cascode
+xmrs rs vcmr vss vss sky130_fd_pr__nfet_01v8 w=0.88 l=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ quarter of a sink, takes the 1.9 uA left over; 12 % narrow because the filter puts its outputs 0 (ss_cold) to +18 mV (ff_hot) above a full unit's level, and this centres them
 
 * gate line decoupling
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against OTA kickback
 xccn vcn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, to vdd because vbp follows it
 xccp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
+xccr vcmr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, takes the CMFB bottom-plate kicks
 
 * ladder, 360 units of 500 ohm
 xrl1 vss nl1 vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ 159 units in four equal pieces
@@ -52,6 +62,10 @@ cw_nd2 nd2 vss 1f $ wire load estimate
 cw_vcp vcp vss 2f $ wire load estimate
 cw_vbp vbp vss 2f $ wire load estimate
 cw_pd1 pd1 vss 1f $ wire load estimate
+cw_rt rt vss 1f $ wire load estimate
+cw_rf rf vss 1f $ wire load estimate
+cw_rs rs vss 1f $ wire load estimate
+cw_vcmr vcmr vss 2f $ wire load estimate
 cw_nl1 nl1 vss 1f $ wire load estimate
 cw_nl2 nl2 vss 1f $ wire load estimate
 cw_nl3 nl3 vss 1f $ wire load estimate

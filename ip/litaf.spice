@@ -4,7 +4,7 @@
 
 * clocks and bias
 xclk ph1 ph2 ph1e ph2e cal p1 p1b p2 p2b p1e p1eb p2e p2eb p1n p1nb p1c p1cb calp calb lclk vdd vss clkdrv
-xbias iref vbn vcn vbp vcp vcmo vcmi vtrh vtrl vdd vss bias
+xbias iref vbn vcn vbp vcp vcmr vcmo vcmi vtrh vtrl vdd vss bias
 
 * coefficient capacitors
 xcap g1p f1p rap lap g2p sp rb1p lb1p g3p f2p rb2p lb2p rsp lsp g4p outp r4ap l4ap r4bp
@@ -16,10 +16,10 @@ xota1 g1n g1p f1p f1n cm1 vbn vbp vcn vcp vdd vss ota
 xota2 g2n g2p sp sn cm2 vbn vbp vcn vcp vdd vss ota
 xota3 g3n g3p f2p f2n cm3 vbn vbp vcn vcp vdd vss ota
 xota4 g4n g4p outp outn cm4 vbn vbp vcn vcp vdd vss ota_sum
-xcmfb1 f1p f1n cm1 vcmo vbn p1 p1b p2 p2b vdd vss cmfb
-xcmfb2 sp sn cm2 vcmo vbn p1 p1b p2 p2b vdd vss cmfb
-xcmfb3 f2p f2n cm3 vcmo vbn p1 p1b p2 p2b vdd vss cmfb
-xcmfb4 outp outn cm4 vcmo vbn p1 p1b p2 p2b vdd vss cmfb_sum
+xcmfb1 f1p f1n cm1 vcmo vcmr p1 p1b p2 p2b vdd vss cmfb
+xcmfb2 sp sn cm2 vcmo vcmr p1 p1b p2 p2b vdd vss cmfb
+xcmfb3 f2p f2n cm3 vcmo vcmr p1 p1b p2 p2b vdd vss cmfb
+xcmfb4 outp outn cm4 vcmo vcmr p1 p1b p2 p2b vdd vss cmfb_sum
 
 * OTA1: Ca takes x on ph1 (vcmo in calibration) and f1 on ph2
 xsa1p lap inp p1n p1nb vdd vss tgate_wide

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Writes benches/stability_network.inc from ip/litaf.spice: the same top level, renamed
-# litaf_probed, with every OTA replaced by its probed bench wrapper.
+# litaf_probed, with every OTA replaced by its probed bench wrapper, which also takes vcmr.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set channel [open [file join $root ip litaf.spice]]
@@ -17,7 +17,7 @@ foreach line $lines {
         set line ".ends litaf_probed"
     } elseif {[regexp {^x\S+ .* (ota|ota_sum)$} $line -> cell]} {
         dict incr counts $cell
-        append line _probe
+        regsub { (ota|ota_sum)$} $line { vcmr \1_probe} line
     }
     lappend out $line
 }
