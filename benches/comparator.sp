@@ -14,7 +14,7 @@
 * supply, reference and bias
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbn vcn vbp vcp vcmo vcmi vtrh vtrl vdd 0 bias
+xbias iref vbn vcn vbp vcp vcmr vcmo vcmi vtrh vtrl vdd 0 bias
 .csparam supply={vdd}
 
 * four non-overlapping phases, 1 ns edges through 100 ohm

@@ -10,7 +10,7 @@
 * supply, reference and bias
 vdd vdd 0 {vdd}
 iref vdd iref 10u
-xbias iref vbn vcn vbp vcp vcmo vcmi vtrh vtrl vdd 0 bias
+xbias iref vbn vcn vbp vcp vcmr vcmo vcmi vtrh vtrl vdd 0 bias
 .csparam supply={vdd}
 .csparam cycles={cycles}
 
@@ -45,7 +45,7 @@ rhalf half_src half 1k
 
 * OTA4 and its common-mode feedback
 xota4 g4n g4p outp outn cm4 vbn vbp vcn vcp vdd 0 ota_sum
-xcmfb4 outp outn cm4 vcmo vbn p1 p1b p2 p2b vdd 0 cmfb_sum
+xcmfb4 outp outn cm4 vcmo vcmr p1 p1b p2 p2b vdd 0 cmfb_sum
 
 * CF4, 4 units a side
 xcf4p_1 g4p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
