@@ -11,6 +11,8 @@
 * saved nodes
 .save v(xdut.g4p) v(xdut.g4n) v(xdut.xota4.tail) v(xdut.vcmi)
 
+* KLU is faster on this size of circuit (it breaks .noise only)
+.option klu
 .tran 1n {cycles * 250n}
 .control
 run

@@ -47,25 +47,14 @@ rhalf half_src half 1k
 xota4 g4n g4p outp outn cm4 vbn vbp vcn vcp vdd 0 ota_sum
 xcmfb4 outp outn cm4 vcmo vcmr p1 p1b p2 p2b vdd 0 cmfb_sum
 
-* CF4, 4 units a side
-xcf4p_1 g4p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcf4p_2 g4p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcf4p_3 g4p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcf4p_4 g4p outp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcf4n_1 g4n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcf4n_2 g4n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcf4n_3 g4n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcf4n_4 g4n outn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* the coefficient array, extracted in a sign-off run, so the trim step sees the drawn CF4 and
+* its wiring; the accumulator groups are tied to vcmo as they hold still in calibration, and
+* the summer inputs have their input plates at vcmo
+xcap vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo g4p outp r4ap vcmo r4bp
++ vcmo r4cp vcmo r4dp vcmo r4rp l4rp vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo g4n
++ outn r4an vcmo r4bn vcmo r4cn vcmo r4dn vcmo r4rn l4rn 0 caparray
 
-* CF4', 4 units a side, samples -w on ph1 and takes it away on ph2
-xcf4rp_1 r4rp l4rp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcf4rp_2 r4rp l4rp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcf4rp_3 r4rp l4rp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcf4rp_4 r4rp l4rp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcf4rn_1 r4rn l4rn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcf4rn_2 r4rn l4rn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcf4rn_3 r4rn l4rn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcf4rn_4 r4rn l4rn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* CF4' samples -w on ph1 and takes it away on ph2
 xsr1p l4rp outn p1 p1b vdd 0 tgate_wide
 xsr2p l4rp vcmo p2 p2b vdd 0 tgate_wide
 xsr3p r4rp vcmi p1e p1eb vdd 0 tgate_wide
@@ -75,37 +64,21 @@ xsr2n l4rn vcmo p2 p2b vdd 0 tgate_wide
 xsr3n r4rn vcmi p1e p1eb vdd 0 tgate_wide
 xsr4n r4rn g4n p2e p2eb vdd 0 tgate_wide
 
-* the four summer inputs, 2 units a side, input plates at vcmo as in calibration
-xc4ap_1 r4ap vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc4ap_2 r4ap vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* the four summer inputs, their switches
 xs4ap1 r4ap vcmi p1e p1eb vdd 0 tgate
 xs4ap2 r4ap g4p p2e p2eb vdd 0 tgate
-xc4an_1 r4an vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc4an_2 r4an vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xs4an1 r4an vcmi p1e p1eb vdd 0 tgate
 xs4an2 r4an g4n p2e p2eb vdd 0 tgate
-xc4bp_1 r4bp vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc4bp_2 r4bp vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xs4bp1 r4bp vcmi p1e p1eb vdd 0 tgate
 xs4bp2 r4bp g4p p2e p2eb vdd 0 tgate
-xc4bn_1 r4bn vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc4bn_2 r4bn vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xs4bn1 r4bn vcmi p1e p1eb vdd 0 tgate
 xs4bn2 r4bn g4n p2e p2eb vdd 0 tgate
-xc4cp_1 r4cp vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc4cp_2 r4cp vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xs4cp1 r4cp vcmi p1e p1eb vdd 0 tgate
 xs4cp2 r4cp g4p p2e p2eb vdd 0 tgate
-xc4cn_1 r4cn vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc4cn_2 r4cn vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xs4cn1 r4cn vcmi p1e p1eb vdd 0 tgate
 xs4cn2 r4cn g4n p2e p2eb vdd 0 tgate
-xc4dp_1 r4dp vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc4dp_2 r4dp vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xs4dp1 r4dp vcmi p1e p1eb vdd 0 tgate
 xs4dp2 r4dp g4p p2e p2eb vdd 0 tgate
-xc4dn_1 r4dn vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xc4dn_2 r4dn vcmo sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xs4dn1 r4dn vcmi p1e p1eb vdd 0 tgate
 xs4dn2 r4dn g4n p2e p2eb vdd 0 tgate
 

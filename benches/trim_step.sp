@@ -14,7 +14,9 @@
 * saved nodes
 .save v(outp) v(outn) v(cmp)
 
-.tran 2n {cycles * 250n}
+* KLU is faster on this size of circuit (it breaks .noise only)
+.option klu
+.tran 2n {cycles * 250n} 0 10n
 .control
 * Each code runs from its own operating point, and the output is read after 80 cycles,
 * when any initial state of the filter has settled to 1e-4.

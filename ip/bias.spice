@@ -31,18 +31,20 @@ xccp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 xccr vcmr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, takes the CMFB bottom-plate kicks
 
 * ladder, 360 units of 500 ohm
-xrl1 vss nl1 vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ 159 units in four equal pieces
-xrl2 nl1 nl2 vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ same as xrl1
-xrl3 nl2 nl3 vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ same as xrl1
-xrl4 nl3 vtrl vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ same as xrl1
-xrl5 vtrl vcmo vss sky130_fd_pr__res_high_po_0p69 l=21.18 $ 21 units
+* The trim taps sit 22 units either side of vcmo, not the 21 of the plan: the drawn array
+* carries about 5 % of wiring across CF4, which shrinks every trim step by as much.
+xrl1 vss nl1 vss sky130_fd_pr__res_high_po_0p69 l=40.79 $ 158 units in four equal pieces
+xrl2 nl1 nl2 vss sky130_fd_pr__res_high_po_0p69 l=40.79 $ same as xrl1
+xrl3 nl2 nl3 vss sky130_fd_pr__res_high_po_0p69 l=40.79 $ same as xrl1
+xrl4 nl3 vtrl vss sky130_fd_pr__res_high_po_0p69 l=40.79 $ same as xrl1
+xrl5 vtrl vcmo vss sky130_fd_pr__res_high_po_0p69 l=22.24 $ 22 units
 xrl6 vcmo vcmi vss sky130_fd_pr__res_high_po_0p69 l=20.12 $ 20 units
-xrl7a vcmi vtrh vss sky130_fd_pr__res_high_po_0p69 l=1.01 $ 1 unit as two 1 k pieces in parallel, shorter than a head alone
-xrl7b vcmi vtrh vss sky130_fd_pr__res_high_po_0p69 l=1.01 $ same as xrl7a
-xrl8 vtrh nh3 vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ 159 units in four equal pieces
-xrl9 nh3 nh2 vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ same as xrl1
-xrl10 nh2 nh1 vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ same as xrl1
-xrl11 nh1 vdd vss sky130_fd_pr__res_high_po_0p69 l=41.08 $ same as xrl1
+xrl7a vcmi vtrh vss sky130_fd_pr__res_high_po_0p69 l=3.16 $ 2 units as two 2 k pieces in parallel, so the heads are under half of it
+xrl7b vcmi vtrh vss sky130_fd_pr__res_high_po_0p69 l=3.16 $ same as xrl7a
+xrl8 vtrh nh3 vss sky130_fd_pr__res_high_po_0p69 l=40.79 $ 158 units in four equal pieces
+xrl9 nh3 nh2 vss sky130_fd_pr__res_high_po_0p69 l=40.79 $ same as xrl8
+xrl10 nh2 nh1 vss sky130_fd_pr__res_high_po_0p69 l=40.79 $ same as xrl8
+xrl11 nh1 vdd vss sky130_fd_pr__res_high_po_0p69 l=40.79 $ same as xrl8
 
 * tap decoupling
 xcmo1 vcmo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.7 pF with xcmo2, near the 4 pF switched load
