@@ -34,20 +34,21 @@ blocks: layout
 # The crossings of the specification's ranges, outside CI: slow and cold at 1.98 V, fast and
 # hot at 1.62 V, and the passives skewed against the transistors. Each corner runs the block
 # benches with two mismatch draws and the whole filter without, then the figures go into
-# doc/crossings_figures.md, which doc/crossings.md discusses.
+# doc/crossings_figures.md, which doc/crossings.md discusses. Each simulation takes one
+# core and up to 1.5 GB, so run it as `make -j 8 crossings` at most.
 CROSSINGS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high tt_r_high_c_low tt_r_low_c_high
 CROSSINGS_CONFIG := benches/crossings/crossings.toml
 crossings: $(CROSSINGS:%=build/crossings/%.blocks.log) $(CROSSINGS:%=build/crossings/%.filter.log)
-	tclsh tools/crossings.tcl $^ > build/crossings/figures.md
+	tclsh tools/crossings.tcl $(^:%.log=%) > build/crossings/figures.md
 	mv build/crossings/figures.md doc/crossings_figures.md
 
 build/crossings/%.blocks.log: layout FORCE
 	@mkdir -p build/crossings
-	-$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(BLOCK_BENCHES) --corner $* --samples 2 --out build/crossings/$*.blocks > $@ 2>&1
+	-$(SIGNOFF) sim $(CROSSINGS_CONFIG) $(BLOCK_BENCHES) --corner $* --samples 2 -j 1 --out build/crossings/$*.blocks > $@ 2>&1
 
 build/crossings/%.filter.log: layout FORCE
 	@mkdir -p build/crossings
-	-$(SIGNOFF) sim $(CROSSINGS_CONFIG) startup passband --corner $* --samples 0 --out build/crossings/$*.filter > $@ 2>&1
+	-$(SIGNOFF) sim $(CROSSINGS_CONFIG) startup passband --corner $* --samples 0 -j 1 --out build/crossings/$*.filter > $@ 2>&1
 
 # the capacitor array, drawn by the kit's Magic generator and our script into build/layout
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1,11 +1,18 @@
 Litaf design review
 ===================
 
-The plan was reviewed before any circuit was designed, against the specification alone.
-Each finding below gives the failing case, its severity, the fix taken into the plan, and
-the run that covers it. Figures name their run and their view. "Sign-off run" is ``signoff run`` inside
-``bash .ci/run`` on a clean clone, 2026-12-22, 14:52. "Schematic" means the
-transistor netlists of ``ip/`` with estimated wire loads, before any layout.
+The plan was reviewed before any circuit was designed, against the specification alone,
+and the first stage's circuits were reviewed again before the corner stage (R12 to R17). A
+second review of the plan added R18. Each finding below gives the failing case, its severity,
+the fix, and the run that covers it. Figures name their run and their view.
+
+The runs are ``signoff sim signoff/litaf.toml BENCH --corner C`` on the circuits of this
+stage, 2026-12-22 between 18:10 and 18:40 ("corner runs", one thread a run). Block benches
+ran with ``--samples 2``: two seeded mismatch draws, each holding many instances that draw
+their own mismatch. "Schematic" means the transistor netlists of ``ip/`` with estimated wire
+loads. In every whole-filter run the coefficient array is the ``caparray`` layout, extracted
+with capacitance only in the same run ("extracted array"), and the other blocks are
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -22,73 +29,148 @@ transistor netlists of ``ip/`` with estimated wire loads, before any layout.
      - serious
      - The summer is never reset. CF4' samples w on ph1 and takes it away on ph2, so OTA4
        stays in feedback and its summing node stays at VCMI.
-     - ``summing_node`` bench (OTA4's summing-node common mode against VCMI, and its tail
-       voltage, over the last of 24 cycles with a 1 Vpp 100 kHz input), schematic.
-       tt: the summing node moves -12.1 to +20.8 mV about VCMI and the tail stays at 0.370 to 0.395 V. ss_cold: -12.4 to +3.7 mV, tail 0.233 to 0.240 V, out of triode.
+     - ``summing_node`` bench (OTA4's summing-node common mode against VCMI and its tail
+       voltage over the last of 24 cycles, 1 Vpp 100 kHz input), corner runs, extracted
+       array. Summing node -4.9 to +18.4 mV about VCMI at tt, -0.9 to +8.2 mV at ss_cold,
+       -12.5 to +28.2 mV at ff_hot. Tail 0.382 to 0.398 V at tt, 0.250 to 0.254 V at ss_cold
+       (out of triode), 0.517 to 0.547 V at ff_hot.
    * - R2
-     - A 6-bit trim array straight on OTA4's summing node cuts its feedback factor to 0.16 or
-       lower and multiplies its offset.
+     - A 6-bit trim array straight on OTA4's summing node cuts its feedback factor to 0.16
+       or lower and multiplies its offset.
      - serious
-     - The binary array of 2 x 2 um units couples through one series 5 x 5 um unit. This
-       stage found that the series unit must also be switched off the summing node on ph1
-       (``doc/failures/trim-charge-returned-on-ph1.md``).
-     - ``stability`` bench, which holds the whole filter with its trim DAC in each phase:
-       OTA4 margins 80.6 deg (phase 1) and 87.4 deg (phase 2) at tt in the sign-off run. ``trim_step`` bench at tt, schematic, held output at codes 0, 31, 32
-       and 63: -47.23, -0.72, +0.72 and +47.23 mV (step 1.50 mV) in calibration mode with a 1 Vpp tone on the pins, the comparator deciding 0, 0, 1, 1.
+     - The binary array of 2 x 2 um units couples through one series 5 x 5 um unit, switched
+       off the summing node on ph1 (``doc/failures/trim-charge-returned-on-ph1.md``).
+     - ``stability`` bench with the trim DAC on OTA4, corner runs: OTA4's least margin 87.6
+       deg at tt (phase 2). ``trim_step`` bench, whole filter in calibration mode, read
+       after 84 cycles: -46.76, -0.74, +0.70 and +46.73 mV at codes 0, 31, 32 and 63 at tt (mean step 1.484 mV), the comparator deciding 0 at code 31 and 1 at code 32, and -0.01 mV at code 31 with the half step (0.72 mV above code 31), where a decision either way is right.
    * - R3
-     - 51 dB of OTA gain at a corner or at the peak of the swing fails the gain and THD rows.
+     - 51 dB of OTA gain at a corner or at the peak of the swing fails the gain and THD
+       rows.
      - serious
      - At least 60 dB over the whole +-0.26 V swing per side at every corner, 70 dB aimed at
        typical.
-     - ``benches/blocks/ota_gain.sp`` at tt with its bench-only bias stand-in, schematic:
-       ``ota`` 63.8 dB least over the swing (64.4 dB at zero swing), ``ota_sum`` 63.8 dB
-       (64.5 dB). The 70 dB aim is missed (``doc/failures/ota-gain-below-aim.md``).
-       Every corner: the corner stage.
+     - ``ota`` bench with the real ``bias`` and a bench-only DC path on the CMFB node,
+       schematic, corner runs: least gain over the swing of ``ota`` 65.2 to 65.9 dB at tt, 64.4 to 65.1 at ss_cold and 64.5 to 65.4 at ff_hot, and of ``ota_sum`` 65.2 to 65.7, 64.4 to 64.9 and 64.4 to 65.0 dB (two draws each). The 70 dB aim is missed by
+       5 dB (``doc/failures/ota-gain-below-aim.md``). THD of a 1 Vpp 100 kHz tone: -84.0 dB
+       at tt, -79.2 at ss_cold, -84.2 at ff_hot (``passband``, extracted array).
    * - R4
-     - The AC operating point of a switched-capacitor loop does not exist as drawn, so a margin
-       printed from it can be that of an amplifier that is off.
+     - The AC operating point of a switched-capacitor loop does not exist as drawn, so a
+       margin printed from it can be that of an amplifier that is off.
      - serious
      - Every floating node gets a bench-only DC path with its pole far below crossover
        (``benches/probed_ota.inc`` says which), and the operating point is printed.
-     - ``stability`` bench at tt, schematic, OTA1 in phase 2: summing nodes 0.991 V (VCMI 1.000 V), outputs 0.898 V (VCMO 0.900 V), tail 0.374 V, fold nodes 1.503 V, sink drains 0.263 V, CMFB control 0.721 V against vbn 0.723 V, and vcn 1.007 V, vbp 1.114 V, vcp 0.953 V from the bias block (sign-off run).
+     - ``stability`` bench at tt, corner run, OTA1 in phase 2: summing nodes 0.990 V (VCMI
+       1.000 V), outputs 0.891 V (VCMO 0.900 V), tail 0.377 V, fold nodes 1.416 V, sink
+       drains 0.254 V, CMFB control 0.711 V, and vbn 0.723 V, vcn 1.007 V, vbp 1.120 V, vcp
+       0.849 V from the bias block.
    * - R5
      - The SAR residual is one step, the latch offset was left out, and eight votes can tie.
      - serious
-     - A half-size shift during the search, preamp gain of at least 20, nine votes a bit.
-     - Sequencer bench, comparator mismatch run and calibration bench: the model stage.
-       The half-size shift is not in ``trimdac`` yet.
+     - A half step during the search (R12), preamp gain of at least 20, nine votes a bit.
+     - ``comparator`` bench, 32 preamp and latch pairs in each of two seeded draws with the
+       filter's clock timing, schematic, corner runs: input-referred offset 0.12 mV sigma at tt, 0.15 at ss_cold and 0.21 at ff_hot, no pair beyond 0.56 mV, no wrong decision at +-0.75 mV (half a step) in any pair, and the least preamp gain 32.5, 31.8 and 25.3. The sequencer bench and the
+       calibration bench: the model stage.
    * - R6
      - The stopband claim began at the wrong frequency.
      - minor
      - The plan gives the 37 dB crossing (573 kHz) and the floor from 600 kHz apart.
-     - ``stop`` bench at tt, schematic: 40.78 dB at tt, 40.79 at ss_cold and 40.94 at ff_hot (sign-off run) at 600 kHz. ``model.stop_min_db``: the
-       model stage.
+     - ``stop`` bench, extracted array, corner runs: 40.64 dB at tt, 40.49 at ss_cold and
+       40.70 at ff_hot at 600 kHz. ``model.stop_min_db``: the model stage.
    * - R7
      - MIM matching was said to be 0.56 % a unit.
      - not confirmed
      - None: the kit's model gives 0.09 % for a 5 x 5 um unit.
-     - Model bench with extracted ratios: the layout stage.
+     - ``ratios`` bench of ``signoff/caparray.toml`` on the extracted array: worst
+       coefficient ratio error 0.037 % (coefficient a), with every coupling onto a virtual
+       ground counted. The model with extracted ratios: the model stage.
    * - R8
      - The CPU budget undercounted the whole-circuit runs.
      - minor
      - Each whole-circuit run is timed and held under 5 minutes on one thread.
-     - One passband run (161 cycles) at tt on one thread: 181 s wall (`signoff sim signoff/litaf.toml passband --corner tt`, with other runs sharing the machine). In the sign-off run inside ``bash .ci/run`` on a clean clone, the spec group took 407 s on 8 cores and the whole of CI 7.7 minutes.
+     - See R17 for the passband run. CI's wall time is in the README.
    * - R9
-     - One OTA cell sees feedback factors from 0.22 to 0.9, and the hold phase was not checked.
+     - One OTA cell sees feedback factors from 0.22 to 0.9, and the hold phase was not
+       checked.
      - minor
      - The stability row covers every OTA in both phases, and OTA4 has its own cell.
      - ``stability`` bench, 16 loops (four OTAs, differential and common mode, both phases),
-       schematic: least differential margin 65.6 deg at tt (OTA1, phase 2), 67.0 at ss_cold and 61.1 at ff_hot (OTA1, phase 1); least common-mode margin 90.0 deg (sign-off run).
+       extracted array, corner runs: least differential margin 76.0 deg at tt, 80.5 at
+       ss_cold, 72.6 at ff_hot; least common-mode margin 89.9, 88.3 and 90.1 deg.
    * - R10
      - The noise estimate left out the summer.
      - minor
      - The plan says 65 dB.
-     - ``noise`` bench at tt, schematic, an estimate from .noise of the held phase plus
-       sampled kT/C: 158 uV in band, SNR 67.0 dB at tt, 65.6 to 68.2 dB over the corners (sign-off run).
+     - ``noise`` bench, an estimate from .noise of the held phase plus sampled kT/C,
+       extracted array, corner runs: 162 uV in band and an SNR of 66.8 dB at tt, 68.0 dB at
+       ss_cold, 65.3 dB at ff_hot.
    * - R11
      - The power-up wait did not cover start-up, and a SAR cannot recover from a wrong early
        decision.
      - serious
      - The sequencer waits 256 cycles and ends at cycle 328.
-     - ``startup`` bench, schematic: common modes within 20 mV 1 cycle after the ramp at tt and 21 at ss_cold; at ff_hot they hold 15 to 34 mV off and the row is open in ``signoff/pending``. The recorded power-up calibration: the
-       model stage.
+     - ``startup`` bench, extracted array, corner runs: every OTA output common mode within
+       20 mV of VCMO 8 cycles after the 10 us ramp at tt, 6 at ss_cold and 6 at ff_hot
+       (``doc/failures/cmfb-output-common-mode.md``, third attempt). The recorded power-up
+       calibration: the model stage.
+   * - R12
+     - The half-size trim capacitor can't be drawn: the LSB is already the kit generator's
+       smallest MIM, and the IP had no port for it.
+     - serious
+     - One more 2 x 2 um unit a side, at VCMO on ph1 and, on ph2, at the trim tap when
+       ``half`` is high. The taps sit equally either side of VCMO, so the unit adds exactly
+       half a step.
+     - ``trim`` bench (the summer with the real trim DAC, bias and the extracted array),
+       corner runs: half step 0.74 to 0.76 mV at tt, 0.66 to 0.67 at ss_cold and 0.80 to 0.81 at ff_hot, 0.51 to 0.54 of the middle step (1.42, 1.23 and 1.58 mV) and about 0.5 of the mean step (1.49, 1.36 and 1.61 to 1.63 mV). Range +-47.0 mV at tt and +-42.7 mV at ss_cold.
+   * - R13
+     - The preamp was over-neutralised and the ph1e hold switch's charge was not auto-
+       zeroed, so the comparator's offset exceeded 0.3 mV sigma.
+     - serious
+     - The latch decides at the fall of ph1e while the preamp still tracks, and is reset
+       while the preamp outputs are clamped; neutralisation under Cgd
+       (``doc/failures/comparator-offset-not-auto-zeroed.md``).
+     - See R5.
+   * - R14
+     - Block figures existed only at tt, from decks with their own kit path and ideal bias.
+     - serious
+     - The ``ota``, ``bias``, ``comparator`` and ``trim`` benches in ``signoff/litaf.toml``
+       run at every corner with the real bias block and ladder and the filter's clock
+       timing, and print their figures for the model stage.
+     - Corner runs of the four benches (R3, R5, R12). The trim bench now shows the middle-
+       code compression (``doc/failures/trim-mid-step-compression.md``).
+   * - R15
+     - Switch charge shifted the output common modes with the corner.
+     - moderate
+     - The CMFB switch halves are sized for equal gate charge from the kit's models and the
+       bottom-plate switches are transmission gates; the comments were corrected. The
+       transmission gates keep their sizes, because their charge moves only the summing-node
+       common mode.
+     - R11's start-up figures, which hold at every corner.
+   * - R16
+     - The trim units had their bottom plates on the floating common plate, and the trim
+       bench read 12 cycles after the operating point.
+     - minor
+     - Top plates on the common plate and on the summing-node side; ``trim_step`` reads
+       after 84 cycles.
+     - R2's ``trim_step`` figures.
+   * - R17
+     - The whole-circuit transient was slower than its budget.
+     - moderate
+     - The tone, start-up, trim and offset benches use KLU and let internal steps reach 10
+       ns between the clock edges while keeping the 2 ns print step for the record.
+     - One ``passband`` run at tt on one thread, ``signoff sim signoff/litaf.toml passband
+       --corner tt``, with other runs on the machine: 182 s with the first stage's 2 ns
+       step, 111 s with the 10 ns cap, 91 s with KLU as well. The gain moved by 0.0009 dB
+       (-0.30302 to -0.30391 dB) and the 200 kHz gain by under 0.001 dB. THD moved from
+       -70.1 to -69.2 dB, which is the integration's own floor at that level.
+   * - R18
+     - The gain at 200 kHz and the attenuation at 600 kHz could pass on the schematic array
+       while the drawn array missed them (6.4 fF across Cb2 alone takes the 600 kHz
+       attenuation to about 36.3 dB).
+     - serious
+     - Every whole-filter bench simulates the ``caparray`` layout extracted in the same run
+       (its ``layout`` key in ``signoff/litaf.toml``), and ``make check`` draws the layout
+       first. A missing layout fails the bench.
+     - ``edge`` and ``stop`` benches, extracted array, corner runs: -0.168, -0.158 and
+       -0.173 dB at 200 kHz and 40.64, 40.49 and 40.70 dB at 600 kHz (tt, ss_cold, ff_hot).
+       On a clone without the drawn array, ``signoff sim`` ended with "layout of caparray:
+       there is no file build/layout/caparray.gds" and exit 1.

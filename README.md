@@ -12,14 +12,15 @@ folded-cascode OTAs hold the three poles, and a fourth adds the branches. The su
 reset: a second feedback capacitor takes away last sample's charge, so its virtual ground stays
 put and its output is held from the fall of ph2 through ph1, when the ADC samples it.
 
-This is the first stage of the design: every block is a first cut on transistors, signed off at
-the typical corner. Corners, mismatch and the drawn capacitor array come next, then the model,
-the sequencer and the datasheet. `signoff/pending` lists everything that is not met yet.
+This is the second stage of the design. Every block is on transistors and every transistor
+row of the sign-off holds at the three corners, with the coefficient array drawn in Magic,
+extracted and simulated inside the filter. The model, the calibration sequencer and the
+datasheet come next. `signoff/pending` lists everything that is not met yet.
 
 ## Block diagram
 
 ```
-             ph1 ph2 ph1e ph2e cal                      trim[5:0]
+             ph1 ph2 ph1e ph2e cal                      trim[5:0] half
                      |                                      |
                   clkdrv (phases and complements)        trimdac (ph2)
                                                             |
@@ -30,39 +31,67 @@ the sequencer and the datasheet. `signoff/pending` lists everything that is not 
                         |               [Cb1 3]
                         +--[Cs 9]-- s -- OTA2 (CF2 11)
 
- iref --> bias: vbn vcn vbp vcp, and from a poly ladder vcmo vcmi vtrh vtrl
+ iref --> bias: vbn vcn vbp vcp, vcmr from a replica half-OTA, and from a poly ladder
+          vcmo vcmi vtrh vtrl
 ```
 
 Capacitor counts are 53 fF units per side, all in `caparray`. Each OTA has its own
-switched-capacitor common-mode feedback cell (`cmfb`, `cmfb_sum`).
+switched-capacitor common-mode feedback cell (`cmfb`, `cmfb_sum`), referenced to vcmr, the
+sink gate voltage at which a quarter-scale replica of an OTA half sits at vcmo, so the output
+common mode follows the corners.
+
+The array is 220 units of 5 x 5 um cap_mim_m3_1 from the kit's Magic generator (81 a side
+and a ring of 58 dummies), in common centroid, with the n half mirroring the p half. Every
+virtual-ground wire runs on metal 4 over a metal 3 vss plane, between vss lines.
+
+![caparray layout](doc/caparray.png)
 
 ## Results
 
-Figures are from the transistor schematic (no layout yet), with estimated wire loads. Min and
-max are over the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R
-and C) and ff_hot (1.98 V, 125 C, low R and C). "Sign-off run" is `signoff run
-signoff/litaf.toml` inside `bash .ci/run` on a clean clone, 2026-12-22 at 14:52; the other
-runs are `signoff sim` of the same day.
+Every whole-filter figure is from the transistor schematic with the coefficient array
+extracted from its layout (capacitance only) in the same run ("extracted array"); the other
+blocks carry estimated wire loads. Block figures are schematic. Min and max are over the
+three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot
+(1.98 V, 125 C, low R and C). "Corner runs" are `signoff sim signoff/litaf.toml BENCH
+--corner C` on this stage's circuits, 2026-12-22 between 18:10 and 18:40; block benches ran
+with two seeded mismatch draws (`--samples 2`), each with many instances. "Sign-off run" is
+`signoff run` inside `bash .ci/run` on a clean clone (SIGNOFFRUN).
 
-| Parameter | Min | Typ | Max | Unit | Limit | Run |
+| Parameter | Min | Typ | Max | Unit | Limit | Run, view |
 |---|---|---|---|---|---|---|
-| Gain at 100 kHz, 1 Vpp | -0.311 | -0.303 | -0.300 | dB | -0.5 to 0.5 | sign-off run, passband |
-| Gain at 100 kHz, 5 mismatch draws at tt | -0.308 | | -0.298 | dB | -0.5 to 0.5 | sign-off run, passband |
-| Gain at 200 kHz | -0.191 | -0.172 | -0.169 | dB | -0.5 to 0.5 | sign-off run, edge |
-| Attenuation at 600 kHz | 40.78 | 40.78 | 40.94 | dB | at least 37 | sign-off run, stop |
-| THD, 1 Vpp at 100 kHz | -80.0 | -70.1 | -70.1 | dB | at most -60 | sign-off run, passband |
-| Supply power | | 1.007 | | mW | at most 1.5 | sign-off run, passband at tt |
-| Phase margin, differential, worst loop | 61.1 | 65.6 | 67.0 | deg | at least 60 | sign-off run, stability |
-| Phase margin, common mode, worst loop | 90.0 | 90.0 | 91.1 | deg | at least 45 | sign-off run, stability |
-| Start-up after the 10 us ramp | 1 | 1 | not settled at ff_hot | cycles | at most 100 | sign-off run, startup |
-| In-band SNR against 1 Vpp, estimate | 65.6 | 67.0 | 68.2 | dB | stretch, no limit | sign-off run, noise |
-| Trim step (codes 0 to 63) | | 1.50 | | mV | | trim_step at tt |
-| Trim range | | +-47.2 | | mV | | trim_step at tt |
-| OTA DC gain over +-0.26 V | | 63.8 | | dB | at least 60 | benches/blocks/ota_gain.sp at tt |
+| Gain at 100 kHz, 1 Vpp | -0.313 | -0.309 | -0.304 | dB | -0.5 to 0.5 | corner runs, passband, extracted array |
+| Gain at 100 kHz, 5 mismatch draws at tt | MMLO | | MMHI | dB | -0.5 to 0.5 | sign-off run, passband, extracted array |
+| Gain at 200 kHz | -0.173 | -0.168 | -0.158 | dB | -0.5 to 0.5 | corner runs, edge, extracted array |
+| Attenuation at 600 kHz | 40.49 | 40.64 | 40.70 | dB | at least 37 | corner runs, stop, extracted array |
+| THD, 1 Vpp at 100 kHz | -84.2 | -84.0 | -79.2 | dB | at most -60 | corner runs, passband, extracted array |
+| Supply power | 0.853 | 0.958 | 1.096 | mW | at most 1.5 at tt | corner runs, passband, extracted array |
+| Phase margin, differential, worst of 8 loops | 72.6 | 76.0 | 80.5 | deg | at least 60 | corner runs, stability, extracted array |
+| Phase margin, common mode, worst of 8 loops | 88.3 | 89.9 | 90.1 | deg | at least 45 | corner runs, stability, extracted array |
+| Start-up after the 10 us ramp, 20 mV band | 6 | 8 | 8 | cycles | at most 100 | corner runs, startup, extracted array |
+| In-band SNR against 1 Vpp, estimate | 65.3 | 66.8 | 68.0 | dB | stretch, no limit | corner runs, noise, extracted array |
+| Whole-filter trim step at tt, codes 0 to 63 | | 1.484 | | mV | 1.5 at 1.8 V | corner run, trim_step, extracted array |
+| Output offset before calibration, 10 draws at tt | -11.3 | 6.3 sigma | +7.6 | mV | trim range | `signoff sim ... offset --corner tt --samples 10`, extracted array |
+| Worst coefficient ratio error | | 0.037 | | % | at most 0.2 | `signoff run signoff/caparray.toml`, extracted |
+| OTA DC gain over +-0.26 V a side, `ota` | 64.4 | 65.2 | 65.9 | dB | at least 60 | corner runs, ota, schematic |
+| OTA DC gain over +-0.26 V a side, `ota_sum` | 64.4 | 65.2 | 65.7 | dB | at least 60 | corner runs, ota, schematic |
+| OTA input offset, `ota` / `ota_sum`, sigma | 1.92 / 1.55 | 2.0 / 1.6 | 2.16 / 1.73 | mV | | corner runs, ota, schematic |
+| Comparator input offset, sigma of 32 pairs | 0.12 | 0.12 | 0.21 | mV | at most 0.3 (plan) | corner runs, comparator, schematic |
+| Comparator wrong decisions at +-0.75 mV | 0 | 0 | 0 | of 64 | 0 | corner runs, comparator, schematic |
+| Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.63 | mV | 1.5 at 1.8 V | corner runs, trim, extracted array |
+| Trim step, codes 31 to 32 | 1.23 | 1.43 | 1.58 | mV | | corner runs, trim, extracted array |
+| Half step over the middle step | 0.51 | 0.52 | 0.54 | | 0.5 | corner runs, trim, extracted array |
+| Trim range | +-42.7 | +-47.0 | +-51.7 | mV | +-47 at 1.8 V | corner runs, trim, extracted array |
 
-The start-up row misses at ff_hot, where the OTA output common modes hold 15 to 34 mV above
-vcmo (`doc/failures/cmfb-output-common-mode.md`). In calibration mode the comparator decides
-correctly at +-0.72 mV on the held output (trim_step at tt, codes 31 and 32).
+The power and trim rows run from ss_cold to ff_hot as the supply does. The middle trim step is a few percent short of the
+mean because the ladder taps' load changes with the code (`doc/failures/trim-mid-step-compression.md`).
+The first stage's comparator figure (a correct decision at +-0.72 mV) came from a run
+without mismatch; the comparator figures above are over 64 pairs with mismatch at each
+corner. The crossings of the ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, and
+skewed passives) are in `doc/crossings.md`.
+
+One passband run (161 cycles) at tt takes 91 s on one thread on this project's machine
+(`signoff sim signoff/litaf.toml passband --corner tt`, with other runs sharing it), against
+182 s before KLU and the 10 ns internal step cap. CI took CITIME on 8 cores (SIGNOFFRUN).
 
 ## Signals
 
@@ -75,6 +104,7 @@ correctly at +-0.72 mV on the held output (trim_step at tt, codes 31 and 32).
 | ph1, ph2, ph1e, ph2e | in | 4 MHz | non-overlapping phases; the early phases fall 3 ns before ph1 and ph2 |
 | cal | in | static | calibration: the input plates take VCMO, the comparator is powered |
 | trim5 to trim0 | in | static | trim code, binary offset: the output moves (code - 31.5) steps |
+| half | in | static | adds half a trim step, during the calibration search only |
 | cmp | out | clocked | comparator decision, valid through ph2 (high when outp is above outn) |
 
 ## Using it
@@ -83,28 +113,33 @@ Two commands do everything on a fresh machine of this project's kind:
 
 ```
 make          # the passband, edge and stop benches at typical, and a small response table
-make check    # the tests, then `signoff run signoff/litaf.toml`, then the open items
+make check    # the tests, the drawn array, `signoff run` on signoff/caparray.toml and
+              # signoff/litaf.toml, then the open items
 ```
 
-`bash .ci/run` installs what the project uses (make and Tcl from Debian) and runs `make check`.
-The project also needs, already on the machine: the `signoff` command, ngspice 45, and the
-sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the
+`bash .ci/run` installs what the project uses (make, Tcl and tcllib from Debian) and runs
+`make check`. The project also needs, already on the machine: the `signoff` command,
+ngspice 45, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the
 run ends with `SIGNOFF OPEN`.
 
 While designing, run one bench at one corner:
-`signoff sim signoff/litaf.toml passband --corner tt` (or `make bench BENCH=stability CORNER=ss_cold`).
+`signoff sim signoff/litaf.toml passband --corner tt` (or `make bench BENCH=stability CORNER=ss_cold`),
+after `make layout` has drawn the array into `build/layout`. Other targets: `make blocks`
+(the block benches at tt with two mismatch draws), `make crossings` (outside CI, about half an
+hour on 8 cores) and `make picture` (`doc/caparray.png`).
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, with the reason for each size beside the device; `litaf.spice` only connects them |
-| `benches/` | plain ngspice decks of the sign-off, their shared fixture, and `blocks/` with each block's own bench |
-| `tools/` | the measurements (tone fit, phase margin, start-up settling, noise estimate) and the netlist generators |
+| `benches/` | plain ngspice decks: the whole-filter benches with their shared fixture, the block benches (`ota`, `bias`, `comparator`, `trim`), and `crossings/` |
+| `layout/` | the Magic Tcl script that draws `caparray`, and the KLayout script of its picture |
+| `tools/` | the measurements (tone fit, phase margin, start-up settling, noise estimate, array ratios), the crossings table and the netlist generators |
 | `tests/` | tcltest suites of the measurements, their input records in `cases/`, planted faults in `faults/` |
-| `signoff/` | the configuration, the locked limits and the open items |
-| `doc/` | the design review table and one note per design failure in `failures/` |
+| `signoff/` | the filter's configuration with its locked limits, the array's configuration, and the open items |
+| `doc/` | the design review table, the crossings, the array's picture and one note per design failure in `failures/` |
 
 `ip/caparray.spice` and `benches/stability_network.inc` are generated by `tools/gen_caparray.tcl`
 and `tools/gen_stability.tcl`, and a test checks that they match.
