@@ -12,7 +12,7 @@ ran with ``--samples 2``: two seeded mismatch draws, each holding many instances
 their own mismatch. "Schematic" means the transistor netlists of ``ip/`` with estimated wire
 loads. In every whole-filter run the coefficient array is the ``caparray`` layout, extracted
 with capacitance only in the same run ("extracted array"), and the other blocks are
-schematic.
+schematic. The crossings of the ranges are in ``doc/crossings.md``.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,9 @@ schematic.
        typical.
      - ``ota`` bench with the real ``bias`` and a bench-only DC path on the CMFB node,
        schematic, corner runs: least gain over the swing of ``ota`` 65.2 to 65.9 dB at tt, 64.4 to 65.1 at ss_cold and 64.5 to 65.4 at ff_hot, and of ``ota_sum`` 65.2 to 65.7, 64.4 to 64.9 and 64.4 to 65.0 dB (two draws each). The 70 dB aim is missed by
-       5 dB (``doc/failures/ota-gain-below-aim.md``). THD of a 1 Vpp 100 kHz tone: -84.0 dB
+       5 dB (``doc/failures/ota-gain-below-aim.md``), and at the ff_hot_lv crossing (1.62 V,
+       125 C) the least gain is 56.5 to 57.7 dB, listed in ``signoff/pending``
+       (``doc/crossings.md``). THD of a 1 Vpp 100 kHz tone: -84.0 dB
        at tt, -79.2 at ss_cold, -84.2 at ff_hot (``passband``, extracted array).
    * - R4
      - The AC operating point of a switched-capacitor loop does not exist as drawn, so a

@@ -60,7 +60,7 @@ with two seeded mismatch draws (`--samples 2`), each with many instances. "Sign-
 | Parameter | Min | Typ | Max | Unit | Limit | Run, view |
 |---|---|---|---|---|---|---|
 | Gain at 100 kHz, 1 Vpp | -0.313 | -0.309 | -0.304 | dB | -0.5 to 0.5 | corner runs, passband, extracted array |
-| Gain at 100 kHz, 5 mismatch draws at tt | MMLO | | MMHI | dB | -0.5 to 0.5 | sign-off run, passband, extracted array |
+| Gain at 100 kHz, 5 mismatch draws at tt | -0.314 | | -0.304 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array |
 | Gain at 200 kHz | -0.173 | -0.168 | -0.158 | dB | -0.5 to 0.5 | corner runs, edge, extracted array |
 | Attenuation at 600 kHz | 40.49 | 40.64 | 40.70 | dB | at least 37 | corner runs, stop, extracted array |
 | THD, 1 Vpp at 100 kHz | -84.2 | -84.0 | -79.2 | dB | at most -60 | corner runs, passband, extracted array |
@@ -87,7 +87,9 @@ mean because the ladder taps' load changes with the code (`doc/failures/trim-mid
 The first stage's comparator figure (a correct decision at +-0.72 mV) came from a run
 without mismatch; the comparator figures above are over 64 pairs with mismatch at each
 corner. The crossings of the ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, and
-skewed passives) are in `doc/crossings.md`.
+skewed passives) are in `doc/crossings.md`: the filter's rows held at all six, and three block
+figures that missed there are listed in `signoff/pending` (the OTA gain at ff_hot_lv, one
+comparator decision, and the trim DAC's middle step in one draw).
 
 One passband run (161 cycles) at tt takes 91 s on one thread on this project's machine
 (`signoff sim signoff/litaf.toml passband --corner tt`, with other runs sharing it), against
