@@ -55,9 +55,9 @@ three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) 
 (1.98 V, 125 C, low R and C). "Corner runs" are `signoff sim signoff/litaf.toml BENCH
 --corner C` on this stage's circuits, 2026-12-22 between 18:10 and 18:40; block benches ran
 with two seeded mismatch draws (`--samples 2`), each with many instances. "Sign-off run" is
-`signoff run` inside `bash .ci/run` on a clean clone, 2026-12-22 at 19:17; every row
-figure it printed equals the corner runs'. Its fault check failed because the planted patch
-no longer applied to the new OTA cell; the patch was renewed after it.
+`signoff run` inside `bash .ci/run` on a clean clone, 2026-12-22 at 19:51 (`SIGNOFF PASS
+caparray`, `SIGNOFF OPEN litaf` with only the model stage's rows open, the planted fault
+caught); every row figure it printed equals the corner runs'.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run, view |
 |---|---|---|---|---|---|---|
@@ -95,8 +95,8 @@ comparator decision, and the trim DAC's middle step in one draw).
 
 One passband run (161 cycles) at tt takes 91 s on one thread on this project's machine
 (`signoff sim signoff/litaf.toml passband --corner tt`, with other runs sharing it), against
-182 s before KLU and the 10 ns internal step cap. That CI run took 9 minutes 16 seconds on 8
-cores, with the crossing runs sharing the machine.
+182 s before KLU and the 10 ns internal step cap. That CI run took 7 minutes 50 seconds on 8
+cores with nothing else running.
 
 ## Signals
 
