@@ -50,15 +50,20 @@ proc tone::fit {times values frequency harmonics} {
         lappend design $basis
     }
 
-    # The SVD solver returns a pseudo-inverse fit for a rank-deficient record, so the rank
-    # is checked first: such a record cannot tell the harmonics apart.
+    # One SVD gives both the rank check and the fit, x = V S^-1 U^T v. A rank-deficient
+    # record cannot tell the harmonics apart.
     lassign [math::linearalgebra::determineSVD $design] left singular right
     set largest [tcl::mathfunc::max {*}$singular]
     set smallest [tcl::mathfunc::min {*}$singular]
     if {!($largest > 0) || $smallest < 1e-9 * $largest} {
         error "the fit is singular: the record cannot tell the harmonics apart"
     }
-    set solution [math::linearalgebra::leastSquaresSVD $design $values]
+    set scaled {}
+    foreach projection [math::linearalgebra::matmul [math::linearalgebra::transpose $left] $values] \
+            value $singular {
+        lappend scaled [expr {$projection / $value}]
+    }
+    set solution [math::linearalgebra::matmul $right $scaled]
 
     set result {}
     for {set k 1} {$k <= $harmonics} {incr k} {
