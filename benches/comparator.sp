@@ -4,7 +4,6 @@
 * cycles 3 to 35, and each pair's decision is read late in the following ph2. Cycles 0 to 2
 * let the preamplifiers settle from the operating point: at ss_cold the first decision
 * can still be wrong.
-.param period=250n
 .param vcm={vdd/2}
 .param lsb=0.125m
 .param half_step=0.75m
@@ -17,15 +16,8 @@ iref vdd iref 10u
 xbias iref vbn vcn vbp vcp vcmr vcmo vcmi vtrh vtrl vdd 0 bias
 .csparam supply={vdd}
 
-* four non-overlapping phases, 1 ns edges through 100 ohm
-vph1 ph1_src 0 pulse(0 {vdd} 0 1n 1n 116n {period})
-vph1e ph1e_src 0 pulse(0 {vdd} 0 1n 1n 113n {period})
-vph2 ph2_src 0 pulse(0 {vdd} 125n 1n 1n 116n {period})
-vph2e ph2e_src 0 pulse(0 {vdd} 125n 1n 1n 113n {period})
-rph1 ph1_src ph1 100
-rph1e ph1e_src ph1e 100
-rph2 ph2_src ph2 100
-rph2e ph2e_src ph2e 100
+* clock phases
+.include $ROOT/benches/phases.inc
 
 * calibration on
 vcal cal_src 0 {vdd}

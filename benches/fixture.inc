@@ -3,7 +3,6 @@
 * from supply_start to vdd over ramp_time), trim_code and calibrate before including this file.
 * The half step is off unless the deck alters half_step (0 or 1).
 
-.param period=250n
 .param vcm={vdd/2}
 
 * supply and reference
@@ -11,15 +10,8 @@ vdd vdd 0 pwl(0 {supply_start} {ramp_time} {vdd})
 iref vdd iref 10u
 .csparam supply={vdd}
 
-* four non-overlapping phases, 1 ns edges through 100 ohm
-vph1 ph1_src 0 pulse(0 {vdd} 0 1n 1n 116n {period})
-vph1e ph1e_src 0 pulse(0 {vdd} 0 1n 1n 113n {period})
-vph2 ph2_src 0 pulse(0 {vdd} 125n 1n 1n 116n {period})
-vph2e ph2e_src 0 pulse(0 {vdd} 125n 1n 1n 113n {period})
-rph1 ph1_src ph1 100
-rph1e ph1e_src ph1e 100
-rph2 ph2_src ph2 100
-rph2e ph2e_src ph2e 100
+* clock phases
+.include $ROOT/benches/phases.inc
 
 * calibration level (0 or 1) and trim code from the deck, each through 1 kohm
 vcal cal_src 0 {vdd * calibrate}

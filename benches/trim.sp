@@ -4,7 +4,6 @@
 * cycles of code 31 for the taps and common plates to settle from the operating point. The
 * summer has no memory, so every code shows fully in the next sample, and the output is read
 * late in ph1 of the last cycle of each code.
-.param period=250n
 .param cycles=6
 
 * supply, reference and bias
@@ -14,15 +13,8 @@ xbias iref vbn vcn vbp vcp vcmr vcmo vcmi vtrh vtrl vdd 0 bias
 .csparam supply={vdd}
 .csparam cycles={cycles}
 
-* four non-overlapping phases, 1 ns edges through 100 ohm
-vph1 ph1_src 0 pulse(0 {vdd} 0 1n 1n 116n {period})
-vph1e ph1e_src 0 pulse(0 {vdd} 0 1n 1n 113n {period})
-vph2 ph2_src 0 pulse(0 {vdd} 125n 1n 1n 116n {period})
-vph2e ph2e_src 0 pulse(0 {vdd} 125n 1n 1n 113n {period})
-rph1 ph1_src ph1 100
-rph1e ph1e_src ph1e 100
-rph2 ph2_src ph2 100
-rph2e ph2e_src ph2e 100
+* clock phases
+.include $ROOT/benches/phases.inc
 vcal cal_src 0 {vdd}
 rcal cal_src cal 1k
 xclk ph1 ph2 ph1e ph2e cal p1 p1b p2 p2b p1e p1eb p2e p2eb p1n p1nb p1c p1cb calp calb lclk vdd 0 clkdrv
