@@ -160,10 +160,12 @@ schematic. The crossings of the ranges are in ``doc/crossings.md``.
      - The tone, start-up, trim and offset benches use KLU and let internal steps reach 10
        ns between the clock edges while keeping the 2 ns print step for the record.
      - One ``passband`` run at tt on one thread, ``signoff sim signoff/litaf.toml passband
-       --corner tt``, with other runs on the machine: 182 s with the first stage's 2 ns
-       step, 111 s with the 10 ns cap, 91 s with KLU as well. The gain moved by 0.0009 dB
-       (-0.30302 to -0.30391 dB) and the 200 kHz gain by under 0.001 dB. THD moved from
-       -70.1 to -69.2 dB, which is the integration's own floor at that level.
+       --corner tt``, on the first stage's circuits with the schematic array, with other
+       runs on the machine: 182 s with the first stage's 2 ns step, 111 s with the 10 ns
+       cap, 91 s with KLU as well. The gain moved by 0.0009 dB (-0.30302 to -0.30391 dB)
+       and the 200 kHz gain by under 0.001 dB (-0.17135 dB against the sign-off run's
+       -0.172). THD moved from -70.1 to -69.2 dB, and to -70.9 dB with a 5 ns cap: it moves
+       either way with the step, so we take it as the integration's floor at that level.
    * - R18
      - The gain at 200 kHz and the attenuation at 600 kHz could pass on the schematic array
        while the drawn array missed them (6.4 fF across Cb2 alone takes the 600 kHz

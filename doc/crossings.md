@@ -15,8 +15,9 @@ crossings`, at six more corners of `benches/crossings/crossings.toml`:
 | tt_r_high_c_low | tt | 1.8 V | 27 C | high, low |
 | tt_r_low_c_high | tt | 1.8 V | 27 C | low, high |
 
-The block benches (`ota`, `bias`, `comparator`, `trim`) ran with two seeded mismatch draws, and
-the whole filter without mismatch, with the extracted array. The figures are in
+The block benches (`ota`, `bias`, `comparator`, `trim`) ran with two seeded mismatch draws on
+the schematic (the `trim` bench with the extracted array), and the whole filter without
+mismatch, schematic blocks with the extracted array. The figures are in
 `doc/crossings_figures.md`, generated from the run folders of 2026-12-22 (18:40 to 19:40).
 Three block runs were killed for memory while too many ran at once and were run again.
 
