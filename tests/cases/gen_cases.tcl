@@ -199,3 +199,38 @@ array_netlist array_swapped.spice "" {rb2 9 rs 4}
 array_netlist array_missing_group.spice "" {g3 0}
 raw array_no_units.spice "* no array here\n.subckt caparray a b\nR1 a b 1k\n.ends caparray\n"
 raw array_garbled.spice "* capacitor without a value\n.subckt caparray\nX1 g1p f1p sky130_fd_pr__cap_mim_m3_1 l=5 w=5\nC1 g1p\n.ends caparray\n"
+
+# Power-up calibration records: one line a cycle from 3 cycles before the reset release
+proc powerup_record {name done_cycle code last_cycle {moved_at ""}} {
+    set text "idx cycle w code half_on done_on\n"
+    set index 0
+    for {set cycle -3} {$cycle <= $last_cycle} {incr cycle} {
+        if {$cycle < 0} {
+            set row [list 0.0200 31 0 0]
+        } elseif {$cycle < 10} {
+            set row [list -0.0061 31 0 0]
+        } elseif {$cycle < $done_cycle} {
+            set row [list [expr {0.0001 * $cycle}] [expr {$cycle % 64}] 1 0]
+        } elseif {$cycle == $done_cycle} {
+            set row [list 0.0020 $code 0 1]
+        } else {
+            set row [list [expr {$cycle % 2 ? 0.0003 : 0.0005}] $code 0 1]
+        }
+        if {$moved_at ne "" && $cycle >= $moved_at} {
+            lset row 1 [expr {$code + 1}]
+        }
+        append text "$index $cycle [join $row]\n"
+        incr index
+    }
+    raw $name $text
+}
+
+# done at cycle 30 with code 27: -6.1 mV before, 0.4 mV after (mean of 0.3 and 0.5 mV)
+powerup_record powerup_known.txt 30 27 46
+# done never rises
+powerup_record powerup_no_done.txt 60 27 45
+# only 5 samples after done
+powerup_record powerup_short.txt 30 27 35
+# the code moves 8 cycles after done
+powerup_record powerup_code_moves.txt 30 27 45 38
+raw powerup_garbled.txt "idx cycle w code half_on done_on\n0 -3 0.02 31 zero 0\n"
