@@ -87,3 +87,11 @@ clean:
 	rm -rf build
 
 FORCE:
+
+# the calibration sequencer: its bench in Icarus, and its run through the OpenROAD flow
+.PHONY: sequencer flow
+sequencer:
+	tclsh tools/sequencer.tcl
+
+flow:
+	tclsh flow/flow.tcl

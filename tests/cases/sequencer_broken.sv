@@ -1,0 +1,3 @@
+// does not compile: the port list is never closed
+module litaf_cal (
+    input logic clk
