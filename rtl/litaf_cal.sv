@@ -1,10 +1,10 @@
 // Offset calibration sequencer for Litaf, a successive-approximation search of the trim
-// code against the comparator. Once cal is high it waits 256 cycles for the filter to
-// start, then from code 63 tries clearing each trim bit from the MSB down, with the half
-// step added: each try settles for 3 cycles and keeps the bit cleared when at least 5 of
-// the next 9 comparator decisions are high. At the end the final code is held with half
-// off and done high; cal falling before then ends the search and puts back the last
-// complete result, and the next rise of cal starts again from the wait.
+// code against the comparator. Once cal is high it waits 256 cycles for the filter to start,
+// then starts from code 63 with the half step added and tries clearing each trim bit from
+// the MSB down, keeping a bit cleared when at least 5 of 9 comparator decisions, taken after
+// 3 settling cycles, are high. The final code is then held with half off and done high.
+// If cal falls before the end, the last complete result is put back with done low, and the
+// next rise of cal starts again from the wait.
 
 module litaf_cal (
     input  logic       clk,
