@@ -10,10 +10,10 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# The comparator latch decides at the fall of ph1e, a quarter period or more before the
-# rising edge, and holds through ph2, so cmp never changes within a quarter period after it.
-set_input_delay -clock clk -max [expr {0.6 * $period}] [get_ports cmp]
-set_input_delay -clock clk -min [expr {0.25 * $period}] [get_ports cmp]
+# The latch decides at the fall of ph1e and holds cmp through ph2, and the clock rises
+# inside ph2. We budget cmp to settle 50 ns before the edge and to hold 50 ns after it.
+set_input_delay -clock clk -max [expr {$period - 50.0}] [get_ports cmp]
+set_input_delay -clock clk -min 50.0 [get_ports cmp]
 
 # cal and the reset release come from registers of the chip on the same clock
 set_input_delay -clock clk -max [expr {0.5 * $period}] [get_ports {cal rst_n}]
