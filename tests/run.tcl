@@ -21,7 +21,7 @@ if {[file exists [file join $here misses]]} {
 set log_path [file join [pwd] build tests.log]
 file mkdir [file dirname $log_path]
 file delete $log_path
-tcltest::configure -outfile $log_path -errfile $log_path
+tcltest::configure -outfile $log_path -errfile $log_path -verbose {pass error}
 foreach file [lsort [glob -directory $here *.test]] {
     source $file
 }
@@ -34,14 +34,10 @@ set failed {}
 foreach {-> name} [regexp -all -inline -line {^==== (\S+) FAILED$} $text] {
     lappend failed $name
 }
-if {[llength $failed] != $::tcltest::numTests(Failed)} {
-    puts $text
-    puts "could not name every failed test"
-    exit 1
-}
-set total $::tcltest::numTests(Total)
-set passed $::tcltest::numTests(Passed)
-set skipped $::tcltest::numTests(Skipped)
+# Each file's cleanupTests resets tcltest's counters, so the log is counted instead.
+set passed [llength [regexp -all -inline -line {^\+\+\+\+ \S+ PASSED$} $text]]
+set skipped [llength [regexp -all -inline -line {^\+\+\+\+ \S+ SKIPPED:} $text]]
+set total [expr {$passed + $skipped + [llength $failed]}]
 set real_failures {}
 set known {}
 foreach name $failed {
