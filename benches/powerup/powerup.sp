@@ -38,7 +38,7 @@ cdone done 0 5f
 * saved nodes
 .save v(outp) v(outn) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(half) v(done)
 
-.option klu
+.option klu xtrtol=7
 .tran 2n {tstop} 0 10n
 .control
 run
