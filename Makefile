@@ -19,8 +19,8 @@ bench: layout
 response: $(TONE_BENCHES:%=build/sim/%.tt.log)
 	@tclsh tools/response.tcl
 
-# signoff sim also exits non-zero for rows that need parts not built yet (the model's
-# figure on the edge bench), so the table below decides: it fails on any missing value.
+# signoff sim also exits non-zero when a row of the bench misses, so the table below
+# decides: it fails on any missing value.
 build/sim/%.tt.log: layout FORCE
 	@mkdir -p build/sim
 	-$(SIGNOFF) sim $(CONFIG) $* --corner tt --samples 0 > $@

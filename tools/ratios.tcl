@@ -62,8 +62,8 @@ proc ratios::pair {a b} {
 }
 
 # Total capacitance in fF between every pair of nets: MIM units by their size, and every
-# plain capacitor of the extraction.
-proc ratios::read_netlist {path} {
+# plain capacitor of the extraction. With a cell, only that subcircuit of the netlist is read.
+proc ratios::read_netlist {path {cell ""}} {
     variable area_ff
     variable perimeter_ff
     set channel [open $path]
@@ -72,8 +72,23 @@ proc ratios::read_netlist {path} {
 
     set between [dict create]
     set units 0
+    set inside [expr {$cell eq ""}]
+    set found $inside
     foreach card [lines $text] {
         set words [regexp -all -inline {\S+} $card]
+        if {$cell ne ""} {
+            set keyword [string tolower [lindex $words 0]]
+            if {$keyword eq ".subckt"} {
+                set inside [string equal -nocase [lindex $words 1] $cell]
+                set found [expr {$found || $inside}]
+                continue
+            }
+            if {$keyword eq ".ends"} {
+                set inside 0
+                continue
+            }
+            if {!$inside} continue
+        }
         set kind [string tolower [string index [lindex $words 0] 0]]
         if {$kind eq "x" && [string match -nocase *cap_mim_m3_1* $card]} {
             set w ""
@@ -112,6 +127,9 @@ proc ratios::read_netlist {path} {
             dict set between $key 0.0
         }
         dict set between $key [expr {[dict get $between $key] + $value}]
+    }
+    if {!$found} {
+        error "no subcircuit $cell in $path"
     }
     if {$units == 0} {
         error "no cap_mim_m3_1 unit in $path"

@@ -1,0 +1,106 @@
+#!/usr/bin/env tclsh
+# Runs a deck of our own inside a command bench, through the kit header and cell netlist
+
+namespace eval deck {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc deck::setting {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set: run this from a signoff command bench"
+    }
+    return $env($name)
+}
+
+# The body's title line, then the header, the netlist and one thread, then the rest. The
+# body carries no models and no cells of its own.
+proc deck::compose {body header netlist} {
+    set lines [split $body \n]
+    set title [lindex $lines 0]
+    if {![string match {\**} $title]} {
+        error "the deck does not start with a title line: '$title'"
+    }
+    set text "$title\n.include \"$header\"\n.include \"$netlist\"\n"
+    append text ".control\nset num_threads=1\n.endc\n"
+    append text [join [lrange $lines 1 end] \n]
+    if {![regexp -nocase -line {^\s*\.end\s*$} $text]} {
+        append text "\n.end\n"
+    }
+    return $text
+}
+
+# Every "name = number" line of a log, as a dict. Each name listed in wanted must be there
+# once, as a finite number.
+proc deck::figures {text wanted} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+        if {$name ni $wanted} continue
+        if {[dict exists $result $name]} {
+            error "$name is printed twice"
+        }
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "$name is not a finite number: '$value'"
+        }
+        dict set result $name $value
+    }
+    foreach name $wanted {
+        if {![dict exists $result $name]} {
+            error "no figure $name"
+        }
+    }
+    return $result
+}
+
+# Lines of an ngspice log that void its results.
+proc deck::failures {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small|no such command|cannot open} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+# Writes the deck into $SIGNOFF_DIR as NAME.sp, runs ngspice on one thread there and returns
+# the figures listed in wanted. Includes reach the project's files through $ROOT, which
+# ngspice reads from the environment.
+proc deck::run {name body wanted} {
+    global env
+    variable root
+    set env(ROOT) $root
+    set folder [setting SIGNOFF_DIR]
+    set path [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set channel [open $path w]
+    puts -nonewline $channel [compose $body [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST]]
+    close $channel
+
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $path > $log 2>@1} message]
+    cd $here
+    set channel [open $log]
+    set text [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice failed on $name: [string trim $message]; see $log"
+    }
+    set failures [failures $text]
+    if {[llength $failures]} {
+        error "ngspice failed on $name: [lindex $failures 0]; see $log"
+    }
+    if {[catch {figures $text $wanted} message]} {
+        error "$name: $message; see $log"
+    }
+    return [figures $text $wanted]
+}
+
+proc deck::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}

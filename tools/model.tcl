@@ -1,0 +1,174 @@
+#!/usr/bin/env tclsh
+# Model bench: the real-number model swept with the capacitors and OTAs of this corner
+
+source [file join [file dirname [info script]] ratios.tcl]
+source [file join [file dirname [info script]] deck.tcl]
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # model parameter, then its capacitor's top and bottom plates in the array, without side
+    variable capacitors {
+        ca   ra  la
+        cf1  g1  f1
+        cb1  rb1 lb1
+        cf2  g2  s
+        cs   rs  ls
+        cb2  rb2 lb2
+        cf3  g3  f2
+        cf4  g4  w
+        cf4r r4r l4r
+        c4a  r4a l4a
+        c4b  r4b l4b
+        c4c  r4c l4c
+        c4d  r4d l4d
+    }
+
+    # virtual ground, its feedback capacitor's output plate, and the switched capacitors
+    # whose top plates join it while its OTA integrates
+    variable grounds {
+        1 g1 f1 {ra la}
+        2 g2 s  {rb1 lb1}
+        3 g3 f2 {rb2 lb2 rs ls}
+        4 g4 w  {r4a l4a r4b l4b r4c l4c r4d l4d r4r l4r}
+    }
+
+    variable sweep_figures {dc_gain_db gain_100k_db gain_200k_db ripple_db stop_min_db}
+    variable block_figures {ota_gain ota_sum_gain ota_input_ff ota_sum_input_ff}
+}
+
+# Capacitance in fF from a net to every other net but those in skip.
+proc model::stray {capacitances net skip} {
+    set total 0.0
+    dict for {pair value} $capacitances {
+        set index [lsearch -exact $pair $net]
+        if {$index < 0} continue
+        if {[lindex $pair [expr {1 - $index}]] in $skip} continue
+        set total [expr {$total + $value}]
+    }
+    return $total
+}
+
+# Capacitors and strays of the array in fF, each the mean of its two sides: every
+# coefficient capacitor, each virtual-ground net's capacitance to everything but its own
+# output plate (p1 to p4), and the strays of the top plates that join it (ps1 to ps4).
+proc model::array_parameters {path} {
+    variable capacitors
+    variable grounds
+    set capacitances [ratios::read_netlist $path caparray]
+    set result [dict create]
+    foreach {name top bottom} $capacitors {
+        set sum 0.0
+        foreach side {p n} {
+            set value [ratios::between $capacitances $top$side $bottom$side]
+            if {!($value > 0)} {
+                error "no capacitance between $top$side and $bottom$side"
+            }
+            set sum [expr {$sum + $value}]
+        }
+        dict set result $name [expr {$sum / 2}]
+    }
+    foreach {index ground output plates} $grounds {
+        set net 0.0
+        set switched 0.0
+        foreach side {p n} {
+            set net [expr {$net + [stray $capacitances $ground$side [list $output$side]]}]
+            foreach {top bottom} $plates {
+                set switched [expr {$switched + [stray $capacitances $top$side \
+                    [list $bottom$side $ground$side]]}]
+            }
+        }
+        dict set result p$index [expr {$net / 2}]
+        dict set result ps$index [expr {$switched / 2}]
+    }
+    return $result
+}
+
+# Capacitance in fF that the trim DAC puts on the summing node on ph2: its series unit in
+# series with everything on its common plate, the mean of both sides.
+proc model::trim_capacitance {path} {
+    set capacitances [ratios::read_netlist $path trimdac]
+    set sum 0.0
+    foreach side {p n} {
+        set series [ratios::between $capacitances r$side c$side]
+        set plate [stray $capacitances c$side [list r$side]]
+        if {!($series > 0) || !($plate > 0)} {
+            error "no series unit or common plate on the $side side of trimdac"
+        }
+        set sum [expr {$sum + 1.0 / (1.0 / $series + 1.0 / $plate)}]
+    }
+    return [expr {$sum / 2}]
+}
+
+# OTA gains (V/V) and input capacitances (fF) at this corner, from the block deck.
+proc model::blocks {} {
+    variable root
+    variable block_figures
+    set body [deck::read_file [file join $root benches model_ota.sp]]
+    return [deck::run model_ota $body $block_figures]
+}
+
+# The model's plusargs from the array, the trim DAC and the blocks. The OTA input capacitance
+# sits on each virtual-ground net.
+proc model::parameters {array trim blocks} {
+    set result [dict create]
+    foreach name {ca cf1 cb1 cf2 cs cb2 cf3 cf4 cf4r c4a c4b c4c c4d ps1 ps2 ps3} {
+        dict set result $name [dict get $array $name]
+    }
+    dict set result ps4 [expr {[dict get $array ps4] + $trim}]
+    foreach index {1 2 3} {
+        dict set result p$index [expr {[dict get $array p$index] + [dict get $blocks ota_input_ff]}]
+        dict set result ota${index}_gain [dict get $blocks ota_gain]
+    }
+    dict set result p4 [expr {[dict get $array p4] + [dict get $blocks ota_sum_input_ff]}]
+    dict set result ota4_gain [dict get $blocks ota_sum_gain]
+    return $result
+}
+
+proc model::plusargs {parameters} {
+    set result {}
+    dict for {name value} $parameters {
+        lappend result [format "+%s=%.10g" $name $value]
+    }
+    return $result
+}
+
+# Compiles the sweep into folder and runs it with the parameters; returns its figures.
+proc model::sweep {parameters folder} {
+    variable root
+    variable sweep_figures
+    set program [file join $folder sweep.vvp]
+    exec iverilog -g2012 -o $program [file join $root model litaf_model.sv] \
+        [file join $root model sweep.sv] 2>@1
+    set status [catch {exec vvp -n $program {*}[plusargs $parameters] 2>@1} output]
+    if {$status} {
+        error "the model sweep failed: [string trim $output]"
+    }
+    return [deck::figures $output $sweep_figures]
+}
+
+# The model at this corner: its parameters and its sweep.
+proc model::at_corner {} {
+    set netlist [deck::setting SIGNOFF_NETLIST]
+    set parameters [parameters [array_parameters $netlist] [trim_capacitance $netlist] [blocks]]
+    puts "model parameters: [plusargs $parameters]"
+    set figures [sweep $parameters [deck::setting SIGNOFF_DIR]]
+    return [dict merge $parameters $figures]
+}
+
+proc model::main {} {
+    set result [at_corner]
+    foreach name {ripple_db stop_min_db gain_200k_db} {
+        puts [format "%s = %.6f" $name [dict get $result $name]]
+    }
+    foreach {name key} {ota_gain_db ota1_gain ota_sum_gain_db ota4_gain} {
+        puts [format "%s = %.3f" $name [expr {20 * log10([dict get $result $key])}]]
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}
