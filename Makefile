@@ -95,3 +95,16 @@ sequencer:
 
 flow:
 	tclsh flow/flow.tcl
+
+# The recorded power-up calibration, outside CI: the whole filter on transistors at tt with
+# the sequencer's RTL in d_cosim, from the supply ramp to 20 cycles after done (about 9
+# minutes on one thread), then the model's calibration of the same circuit without mismatch.
+.PHONY: powerup
+POWERUP_CONFIG := benches/powerup/powerup.toml
+powerup: layout
+	@mkdir -p build/powerup
+	iverilog -g2012 -o build/powerup/litaf_cal_cosim.vvp benches/powerup/litaf_cal_cosim.sv rtl/litaf_cal.sv
+	$(SIGNOFF) sim $(POWERUP_CONFIG) powerup --corner tt --out build/powerup/transistors > build/powerup/transistors.log 2>&1; \
+		status=$$?; cat build/powerup/transistors.log; exit $$status
+	$(SIGNOFF) sim $(CONFIG) calibration --corner tt --samples 0 --out build/powerup/model > build/powerup/model.log 2>&1; \
+		status=$$?; cat build/powerup/model.log; exit $$status

@@ -1,0 +1,80 @@
+#!/usr/bin/env tclsh
+# Calibration bench: one mismatch draw's blocks on transistors, then the model with the
+# sequencer's RTL through a power-up calibration
+
+source [file join [file dirname [info script]] model.tcl]
+source [file join [file dirname [info script]] blocks.tcl]
+
+namespace eval calibration {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable figures {
+        code cycles offset_before_mv offset_after_mv offset_before_signed_mv offset_after_signed_mv
+    }
+    variable draw_figures {
+        ota1_offset_mv ota2_offset_mv ota3_offset_mv ota4_offset_mv
+        cmp_offset_mv cmp_noise_mv
+        trim_step0_mv trim_step1_mv trim_step2_mv trim_step3_mv trim_step4_mv trim_step5_mv
+        half_step_mv
+    }
+}
+
+# The model's plusargs for this draw: the array and the OTA gains as the model bench takes
+# them, then the draw's offsets, comparator and trim steps.
+proc calibration::parameters {array trim blocks seed} {
+    variable draw_figures
+    set result [model::parameters $array $trim $blocks]
+    foreach index {1 2 3 4} {
+        dict set result ota${index}_gain [dict get $blocks ota${index}_gain]
+    }
+    foreach name $draw_figures {
+        dict set result $name [dict get $blocks $name]
+    }
+    dict set result seed $seed
+    return $result
+}
+
+# Compiles the model, the sequencer and the calibration top into folder, runs them with the
+# parameters, and returns their figures.
+proc calibration::simulate {parameters folder} {
+    variable root
+    variable figures
+    set program [file join $folder calibrate.vvp]
+    exec iverilog -g2012 -o $program [file join $root model litaf_model.sv] \
+        [file join $root rtl litaf_cal.sv] [file join $root model calibrate.sv] 2>@1
+    set status [catch {exec vvp -n $program {*}[model::plusargs $parameters] 2>@1} output]
+    set channel [open [file join $folder calibrate.log] w]
+    puts $channel $output
+    close $channel
+    if {$status || [regexp -line {^(ERROR|FATAL|WARNING)} $output]} {
+        error "the calibration run failed: [string trim $output]"
+    }
+    return [deck::figures $output $figures]
+}
+
+proc calibration::main {} {
+    global env
+    set netlist [deck::setting SIGNOFF_NETLIST]
+    set folder [deck::setting SIGNOFF_DIR]
+
+    # the draw's seed, or the first one at a corner without mismatch
+    set seed 1
+    if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
+        set seed $env(SIGNOFF_SEED)
+    }
+
+    lassign [blocks::draw $folder] blocks seconds
+    set parameters [parameters [model::array_parameters $netlist] \
+        [model::trim_capacitance $netlist] $blocks $seed]
+    puts "model parameters: [model::plusargs $parameters]"
+    set result [simulate $parameters $folder]
+    dict for {name value} $result {
+        puts "$name = $value"
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {calibration::main} message]} {
+        puts stderr "calibration: $message"
+        exit 1
+    }
+}
