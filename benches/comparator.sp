@@ -62,18 +62,7 @@ vinn inn 0 pwl(0 {vcm+16*lsb/2} 879n {vcm+16*lsb/2} 880n {vcm+15*lsb/2}
 + 8129n {vcm-13*lsb/2} 8130n {vcm-14*lsb/2} 8379n {vcm-14*lsb/2} 8380n {vcm-15*lsb/2}
 + 8629n {vcm-15*lsb/2} 8630n {vcm-16*lsb/2})
 
-* One pair as it sits on the filter: OTA4's closed-loop output resistance in ph1 (about
-* 1/(gm beta), 1 kohm), the 1 pF ADC load, the preamplifier, the latch and a few fF of logic.
-.subckt channel inp inn q op on p1 p2 p2b calp calb lclk vbn vcmo vdd vss
-rsp inp wp 1k
-rsn inn wn 1k
-cadcp wp vss 1p
-cadcn wn vss 1p
-xpre wp wn op on p1 p2 p2b calp calb vbn vcmo vdd vss preamp
-xlatch op on lclk q qb vdd vss latch
-cq q vss 5f
-cqb qb vss 5f
-.ends channel
+.include $ROOT/benches/channel.inc
 
 * pairs under test
 xch1 inp inn q1 op1 on1 p1 p2 p2b calp calb lclk vbn vcmo vdd 0 channel

@@ -1,0 +1,3 @@
+vsupply supply 0 {vdd}
+xdiv supply tap 0 divider
+.end
