@@ -2,7 +2,9 @@
 
 * Each amplifier is its own instance with its own mismatch, in the stage of benches/ota.sp.
 * All four share one source at zero differential input, so the operating point gives the
-* offsets and a 1 mHz AC run at that point gives the gains.
+* offsets and a 1 mHz AC run at that point gives the gains. At 1 MHz the 1 Tohm resistors
+* carry current set by the source alone, so each input node's voltage gives the capacitance
+* that a summing node sees.
 .include $ROOT/benches/ota_stage.inc
 
 * supply, reference and bias
@@ -38,6 +40,16 @@ ac lin 1 1e-3 1e-3
 foreach k 1 2 3 4
   let gain = mag((v(op{$k}) - v(on{$k})) / (v(xota{$k}.inp) - v(xota{$k}.inn)))
   echo "ota{$k}_gain = $&gain"
+end
+
+* input capacitance, from the current into each input over j omega v, mean of both sides
+ac lin 1 1e6 1e6
+let omega = 2 * pi * 1e6
+foreach k 1 2 3 4
+  let into_inn = (v(swp) - v(xota{$k}.inn) + v(op{$k}) - v(xota{$k}.inn)) / 1e12
+  let into_inp = (v(swn) - v(xota{$k}.inp) + v(on{$k}) - v(xota{$k}.inp)) / 1e12
+  let input_c = 1e15 * real(into_inn / (j(omega) * v(xota{$k}.inn)) + into_inp / (j(omega) * v(xota{$k}.inp))) / 2
+  echo "ota{$k}_input_ff = $&input_c"
 end
 .endc
 .end

@@ -66,15 +66,18 @@ test model-3.4 {a missing netlist fails} -body {
     array_case no_such_netlist.spice
 } -returnCodes error -match glob -result {couldn't open*}
 
-test model-4.1 {ota drives OTA1 to OTA3 and ota_sum the summer, not the other way round} {
+set amplifiers {
+    ota1_gain 1000.0 ota2_gain 1100.0 ota3_gain 1200.0 ota4_gain 3000.0
+    ota1_input_ff 200.0 ota2_input_ff 210.0 ota3_input_ff 220.0 ota4_input_ff 450.0
+}
+test model-4.1 {each amplifier's gain goes to its own OTA, not another's} {
     set array [array_case model_array.spice]
-    set blocks {ota_gain 1000.0 ota_sum_gain 3000.0 ota_input_ff 200.0 ota_sum_input_ff 450.0}
-    set result [model::parameters $array 50.0 $blocks]
+    set result [model::parameters $array 50.0 $amplifiers]
     list [dict get $result ota1_gain] [dict get $result ota3_gain] [dict get $result ota4_gain]
-} {1000.0 1000.0 3000.0}
+} {1000.0 1200.0 3000.0}
 test model-4.2 {each OTA's input capacitance joins its virtual ground, the trim DAC the summer's} {
     set array [array_case model_array.spice]
-    set blocks {ota_gain 1000.0 ota_sum_gain 3000.0 ota_input_ff 200.0 ota_sum_input_ff 450.0}
+    set blocks $amplifiers
     set result [model::parameters $array 50.0 $blocks]
     list [near [dict get $result p1] 221.5 1e-9] [near [dict get $result p4] 471.5 1e-9] \
         [near [dict get $result ps4] 58.0 1e-9] [near [dict get $result ps1] 7.0 1e-9]

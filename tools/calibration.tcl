@@ -3,7 +3,6 @@
 # sequencer's RTL through a power-up calibration
 
 source [file join [file dirname [info script]] model.tcl]
-source [file join [file dirname [info script]] blocks.tcl]
 
 namespace eval calibration {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -12,10 +11,16 @@ namespace eval calibration {
     }
     variable draw_figures {
         ota1_offset_mv ota2_offset_mv ota3_offset_mv ota4_offset_mv
-        cmp_offset_mv cmp_noise_mv
+        cmp_offset_mv
         trim_step0_mv trim_step1_mv trim_step2_mv trim_step3_mv trim_step4_mv trim_step5_mv
         half_step_mv
     }
+
+    # Decision noise of the comparator referred to w, in mV rms. ngspice's devices are silent
+    # in a transient, so no block run gives it. We take 0.6 mV a decision, the figure the
+    # plan's review used against the vote, which is well above the auto-zero capacitors'
+    # kT/C (about 0.01 mV at w).
+    variable comparator_noise_mv 0.6
 }
 
 # The model's plusargs for this draw: the array and the OTA gains as the model bench takes
@@ -29,6 +34,8 @@ proc calibration::parameters {array trim blocks seed} {
     foreach name $draw_figures {
         dict set result $name [dict get $blocks $name]
     }
+    variable comparator_noise_mv
+    dict set result cmp_noise_mv $comparator_noise_mv
     dict set result seed $seed
     return $result
 }

@@ -3,6 +3,7 @@
 
 source [file join [file dirname [info script]] ratios.tcl]
 source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] blocks.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -34,7 +35,6 @@ namespace eval model {
     }
 
     variable sweep_figures {dc_gain_db gain_100k_db gain_200k_db ripple_db stop_min_db}
-    variable block_figures {ota_gain ota_sum_gain ota_input_ff ota_sum_input_ff}
 }
 
 # Capacitance in fF from a net to every other net but those in skip.
@@ -100,28 +100,23 @@ proc model::trim_capacitance {path} {
     return [expr {$sum / 2}]
 }
 
-# OTA gains (V/V) and input capacitances (fF) at this corner, from the block deck.
+# OTA gains (V/V) and input capacitances (fF) at this corner, from the draw's amplifier deck.
 proc model::blocks {} {
-    variable root
-    variable block_figures
-    set body [deck::read_file [file join $root benches model_ota.sp]]
-    return [deck::run model_ota $body $block_figures]
+    return [blocks::run ota [file join [deck::setting SIGNOFF_DIR] blocks]]
 }
 
-# The model's plusargs from the array, the trim DAC and the blocks. The OTA input capacitance
-# sits on each virtual-ground net.
+# The model's plusargs from the array, the trim DAC and the amplifiers. Each OTA's input
+# capacitance sits on its virtual-ground net.
 proc model::parameters {array trim blocks} {
     set result [dict create]
     foreach name {ca cf1 cb1 cf2 cs cb2 cf3 cf4 cf4r c4a c4b c4c c4d ps1 ps2 ps3} {
         dict set result $name [dict get $array $name]
     }
     dict set result ps4 [expr {[dict get $array ps4] + $trim}]
-    foreach index {1 2 3} {
-        dict set result p$index [expr {[dict get $array p$index] + [dict get $blocks ota_input_ff]}]
-        dict set result ota${index}_gain [dict get $blocks ota_gain]
+    foreach index {1 2 3 4} {
+        dict set result p$index [expr {[dict get $array p$index] + [dict get $blocks ota${index}_input_ff]}]
+        dict set result ota${index}_gain [dict get $blocks ota${index}_gain]
     }
-    dict set result p4 [expr {[dict get $array p4] + [dict get $blocks ota_sum_input_ff]}]
-    dict set result ota4_gain [dict get $blocks ota_sum_gain]
     return $result
 }
 

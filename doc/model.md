@@ -98,9 +98,11 @@ The `model` bench (`tools/model.tcl`) builds the parameters at its corner and ru
   capacitance to every net but its own feedback capacitor's output plate, and `ps` is the
   capacitance of the switched top plates to every net but their own bottom plates and the
   virtual ground.
-- `benches/model_ota.sp` simulates one `ota` and one `ota_sum` in the stage of the `ota`
-  bench at the corner, for the gain at the quiescent point (a 1 mHz AC run) and the input
+- `benches/blocks_ota.sp` simulates the four amplifiers (three `ota` and one `ota_sum`, each
+  its own instance) in the stage of the `ota` bench at the corner, for the offset at the
+  operating point, the gain at the quiescent point (a 1 mHz AC run) and the input
   capacitance of each input node (a 1 MHz AC run). The input capacitance is added to `p`.
+  The calibration bench runs the same deck in every mismatch draw.
 - The trim DAC's series unit in series with its common plate, from the `trimdac` schematic,
   is added to `ps4`.
 
