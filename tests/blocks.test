@@ -1,4 +1,4 @@
-# Tests of tools/blocks.tcl: reading figures from ngspice logs, composing decks and running them
+# Tests of the block runs of a draw (tools/blocks.tcl) and the log checks of tools/deck.tcl
 package require tcltest
 namespace import ::tcltest::*
 
@@ -21,7 +21,7 @@ proc log_text {name} {
 
 # the figures of a log case, or {failed message}
 proc parse_case {name figures} {
-    if {[catch {blocks::parse [log_text $name] $figures} result]} {
+    if {[catch {deck::check_log [log_text $name] $figures} result]} {
         return [list failed $result]
     }
     return $result
@@ -34,31 +34,33 @@ proc simulate_case {body figures} {
     set env(SIGNOFF_HEADER) [file join $cases blocks_header.spice]
     set env(SIGNOFF_NETLIST) [file join $cases blocks_netlist.spice]
     set directory [file join $root build tests blocks]
-    set status [catch {blocks::simulate [file join $cases $body] $figures $directory} result]
+    set status [catch {deck::run [file rootname $body] [log_text $body] $figures $directory} result]
     array unset env SIGNOFF_*
     array set env $saved
     if {$status} {
         return [list failed $result]
     }
-    return [dict get $result figures]
+    return $result
 }
 
 test blocks-1.1 {a known log gives every figure with its sign and exponent} {
     set figures [parse_case blocks_known.txt $ota_figures]
-    list [dict get $figures ota1_offset_mv] [dict get $figures ota2_offset_mv] \
-        [dict get $figures ota3_offset_mv] [dict get $figures ota4_offset_mv] \
-        [dict get $figures ota1_gain] [dict get $figures ota3_gain] [dict get $figures ota4_gain]
+    set values {}
+    foreach name {ota1_offset_mv ota2_offset_mv ota3_offset_mv ota4_offset_mv ota1_gain ota3_gain ota4_gain} {
+        lappend values [expr {double([dict get $figures $name])}]
+    }
+    set values
 } {1.20512 -0.471119 0.132363 -0.901143 2308.73 2312.47 2311.0}
 test blocks-1.2 {node prints and analysis notes are not figures} {
     lsort [dict keys [parse_case blocks_known.txt $ota_figures]]
 } [lsort $ota_figures]
-test blocks-1.3 {figures beyond the required ones are kept} {
-    dict size [parse_case blocks_known.txt {ota1_gain}]
-} 8
+test blocks-1.3 {only the wanted figures are returned} {
+    dict keys [parse_case blocks_known.txt {ota3_gain ota1_gain}]
+} {ota1_gain ota3_gain}
 
 test blocks-2.1 {a garbled number fails and names its line} {
     lassign [parse_case blocks_garbled.txt $ota_figures] verdict message
-    list $verdict [string match {*ota3_gain = 2312.47.5*} $message]
+    list $verdict [string match {*ota3_gain is not a finite number*} $message]
 } {failed 1}
 test blocks-2.2 {nan fails} {
     lindex [parse_case blocks_nan.txt $ota_figures] 0
@@ -68,7 +70,7 @@ test blocks-2.3 {a figure with a unit after it fails} {
 } failed
 test blocks-2.4 {a missing figure fails and is named} {
     lassign [parse_case blocks_missing.txt $ota_figures] verdict message
-    list $verdict [string match {*missing ota3_gain} $message]
+    list $verdict [string match {*no figure ota3_gain} $message]
 } {failed 1}
 test blocks-2.5 {a figure printed twice fails} {
     lindex [parse_case blocks_twice.txt $ota_figures] 0
@@ -84,31 +86,17 @@ test blocks-2.8 {an empty log fails} {
     lindex [parse_case empty.txt {cmp_offset_mv}] 0
 } failed
 
-test blocks-3.1 {a composed deck keeps the title first, then the header and netlist, with $ROOT set} {
-    set directory [file join $root build tests blocks]
-    file mkdir $directory
-    set header [file join $cases blocks_header.spice]
-    set netlist [file join $cases blocks_netlist.spice]
-    set deck [blocks::compose [file join $cases blocks_root.sp] $header $netlist \
-        [file join $directory composed.sp]]
-    set channel [open $deck r]
-    set lines [split [read $channel] \n]
-    close $channel
-    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] \
-        [expr {".include $root/tests/cases/blocks_root.inc" in $lines}] \
-        [llength [lsearch -all [lrange $lines 1 end] {*$ROOT*}]]
-} [list {* Litaf runner test: $ROOT in a body} ".include $cases/blocks_header.spice" \
-    ".include $cases/blocks_netlist.spice" 1 0]
-test blocks-3.2 {a body without a title line fails} -setup {
-    file mkdir [file join $root build tests blocks]
-} -body {
-    blocks::compose [file join $cases blocks_untitled.sp] [file join $cases blocks_header.spice] \
-        [file join $cases blocks_netlist.spice] [file join $root build tests blocks untitled.sp]
-} -returnCodes error -match glob -result {*title line*}
-test blocks-3.3 {a missing netlist fails} -body {
-    blocks::compose [file join $cases blocks_root.sp] [file join $cases blocks_header.spice] \
-        [file join $cases no_such_netlist.spice] [file join $root build tests blocks missing.sp]
-} -returnCodes error -match glob -result {no netlist file*}
+test blocks-3.1 {a run with a missing netlist fails} {
+    global env
+    set saved [array get env SIGNOFF_*]
+    set env(SIGNOFF_HEADER) [file join $cases blocks_header.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases no_such_netlist.spice]
+    set status [catch {deck::run divider [log_text blocks_divider.sp] {divider_ratio} \
+        [file join $root build tests blocks]} message]
+    array unset env SIGNOFF_*
+    array set env $saved
+    set status
+} 1
 
 test blocks-4.1 {ngspice: a 1k over 3k divider gives 0.75 of the supply} {
     set figures [simulate_case blocks_divider.sp {divider_ratio divider_supply}]
@@ -124,7 +112,7 @@ test blocks-4.3 {ngspice: a cell missing from the netlist fails} {
 } failed
 test blocks-4.4 {ngspice: a figure the deck never prints fails} {
     lassign [simulate_case blocks_divider.sp {divider_ratio divider_gain}] verdict message
-    list $verdict [string match {*missing divider_gain*} $message]
+    list $verdict [string match {*no figure divider_gain*} $message]
 } {failed 1}
 test blocks-4.5 {a deck name the draw does not hold fails} -body {
     blocks::run offset [file join $root build tests blocks]
@@ -133,7 +121,7 @@ test blocks-4.6 {a run without the header variable fails} -body {
     global env
     set saved [array get env SIGNOFF_*]
     array unset env SIGNOFF_*
-    set status [catch {blocks::simulate [file join $cases blocks_divider.sp] {divider_ratio} \
+    set status [catch {deck::run divider [log_text blocks_divider.sp] {divider_ratio} \
         [file join $root build tests blocks]} message]
     array set env $saved
     list $status [string match {*SIGNOFF_HEADER*} $message]

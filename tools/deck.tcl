@@ -53,31 +53,43 @@ proc deck::figures {text wanted} {
     return $result
 }
 
-# Lines of an ngspice log that void its results.
+# Lines of an ngspice log that void its results: an error, an aborted run, a singular
+# matrix, a missing cell or file, or an operating point that fell back to a transient one.
 proc deck::failures {text} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|timestep too small|no such command|cannot open} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|\maborted\M|timestep too small|no such command|cannot open|transient op|singular matrix|can't find|cannot find|unknown (subckt|model|parameter|device)} $line]} {
             lappend found [string trim $line]
         }
     }
     return $found
 }
 
-# Writes the deck into $SIGNOFF_DIR as NAME.sp, runs ngspice on one thread there and returns
-# the figures listed in wanted. Includes reach the project's files through $ROOT, which
-# ngspice reads from the environment.
-proc deck::run {name body wanted} {
+# The figures of a log, failing on the first line that voids it.
+proc deck::check_log {text wanted} {
+    set failures [failures $text]
+    if {[llength $failures]} {
+        error "ngspice: [lindex $failures 0]"
+    }
+    return [figures $text $wanted]
+}
+
+# Writes the deck into folder ($SIGNOFF_DIR unless given) as NAME.sp, runs ngspice on one
+# thread there and returns the figures listed in wanted. Includes reach the project's files
+# through $ROOT, which ngspice reads from the environment.
+proc deck::run {name body wanted {folder ""}} {
     global env
     variable root
     set env(ROOT) $root
-    set folder [setting SIGNOFF_DIR]
+    if {$folder eq ""} {
+        set folder [setting SIGNOFF_DIR]
+    }
+    file mkdir $folder
     set path [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set channel [open $path w]
     puts -nonewline $channel [compose $body [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST]]
     close $channel
-
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b $path > $log 2>@1} message]
@@ -85,17 +97,13 @@ proc deck::run {name body wanted} {
     set channel [open $log]
     set text [read $channel]
     close $channel
+    if {[catch {check_log $text $wanted} result]} {
+        error "ngspice failed on $name: $result; see $log"
+    }
     if {$status} {
         error "ngspice failed on $name: [string trim $message]; see $log"
     }
-    set failures [failures $text]
-    if {[llength $failures]} {
-        error "ngspice failed on $name: [lindex $failures 0]; see $log"
-    }
-    if {[catch {figures $text $wanted} message]} {
-        error "$name: $message; see $log"
-    }
-    return [figures $text $wanted]
+    return $result
 }
 
 proc deck::read_file {path} {
