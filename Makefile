@@ -6,7 +6,8 @@ ARRAY_CONFIG := signoff/caparray.toml
 TONE_BENCHES := passband edge stop
 MAKEFLAGS += --jobs=3
 
-.PHONY: all response check test generated signoff bench blocks crossings layout picture clean
+.PHONY: all response check test generated signoff bench blocks crossings layout picture clean \
+	plots plots-runs plots-draw
 
 all: response
 
@@ -95,3 +96,34 @@ sequencer:
 
 flow:
 	tclsh flow/flow.tcl
+
+# Datasheet plots: the model, the tone benches and the calibration at the three corners into
+# build/plots, then doc/response.png and doc/calibration.png. `make plots-draw` draws from the
+# runs already there. The runs go one after another, each on two cores, to keep within two
+# simulations at a time.
+PLOT_CORNERS := tt ss_cold ff_hot
+PLOT_SAMPLES ?= 200
+PLOT_RUNS := $(PLOT_CORNERS:%=build/plots/model/%.log) $(PLOT_CORNERS:%=build/plots/tone/%.log) \
+	$(PLOT_CORNERS:%=build/plots/calibration/%.log)
+
+plots: plots-runs
+	tclsh tools/plots.tcl --samples $(PLOT_SAMPLES)
+
+.NOTPARALLEL: plots-runs
+plots-runs: $(PLOT_RUNS)
+
+plots-draw:
+	tclsh tools/plots.tcl --samples $(PLOT_SAMPLES)
+
+# a row that misses also exits non-zero; the plot script fails on any missing figure
+build/plots/model/%.log: layout FORCE
+	@mkdir -p $(@D)
+	-$(SIGNOFF) sim $(CONFIG) model --corner $* --out $(@D)/$* > $@ 2>&1
+
+build/plots/tone/%.log: layout FORCE
+	@mkdir -p $(@D)
+	-$(SIGNOFF) sim $(CONFIG) $(TONE_BENCHES) --corner $* --samples 0 -j 2 --out $(@D)/$* > $@ 2>&1
+
+build/plots/calibration/%.log: layout FORCE
+	@mkdir -p $(@D)
+	-$(SIGNOFF) sim $(CONFIG) calibration --corner $* --samples $(PLOT_SAMPLES) -j 2 --out $(@D)/$* > $@ 2>&1

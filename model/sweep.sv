@@ -3,6 +3,7 @@
 // The model is linear, so the response of one run to a 1 V impulse less that of a run with
 // no input is exact, start-up state and offsets included. Its DFT is taken on a 250 Hz grid
 // in the band and a 1 kHz grid in the stopband, and every extreme is refined on a 2 Hz grid.
+// With +response=FILE the gain is also written on a 1 kHz grid from DC to 2 MHz.
 
 `timescale 1ns / 1ps
 
@@ -15,6 +16,7 @@ module sweep;
     localparam real STOP_LOW = 600e3;
     localparam real STOP_HIGH = 2e6;
     localparam real PI = 3.14159265358979;
+    localparam real CURVE_STEP = 1e3;
 
     logic ph1 = 1'b0, ph2 = 1'b0, ph1e = 1'b0, ph2e = 1'b0;
     real impulse = 0.0;
@@ -72,7 +74,8 @@ module sweep;
 
     real dc_db, band_high, band_low, stop_worst, stop_worst_hz;
     real previous, here, next, f, refined;
-    integer n;
+    integer n, step, curve;
+    string curve_path;
 
     initial begin
         // the impulse is sampled at the fall of ph1e of cycle 0, and w[n] is held from the
@@ -143,6 +146,19 @@ module sweep;
         $display("ripple_db = %.6f", band_high - band_low);
         $display("stop_min_db = %.6f", dc_db - stop_worst);
         $display("stop_min_hz = %.0f", stop_worst_hz);
+
+        // curve: frequency in Hz and gain in dB, a line each
+        if ($value$plusargs("response=%s", curve_path)) begin
+            curve = $fopen(curve_path, "w");
+            if (curve == 0) begin
+                $display("sweep: cannot write %s", curve_path);
+                $fatal(1);
+            end
+            $fdisplay(curve, "# frequency_hz gain_db");
+            for (step = 0; step * CURVE_STEP <= STOP_HIGH; step = step + 1)
+                $fdisplay(curve, "%.0f %.6f", step * CURVE_STEP, gain_db(step * CURVE_STEP));
+            $fclose(curve);
+        end
         $finish;
     end
 

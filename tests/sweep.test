@@ -144,6 +144,48 @@ test sweep-3.3 {a gain of zero fails} -body {
     model::sweep [dict replace $ideal ota4_gain 0] $folder
 } -returnCodes error -match glob -result {the model sweep failed*out of range*}
 
+# the curve file as lines of frequency and gain
+proc read_curve {path} {
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set result [dict create]
+    foreach line [lrange $lines 1 end] {
+        dict set result {*}$line
+    }
+    list [lindex $lines 0] $result
+}
+
+set curve_path [file join $folder response.txt]
+set curve_figures [model::sweep $uneven $folder $curve_path]
+lassign [read_curve $curve_path] curve_header curve
+
+test sweep-4.1 {the curve runs from DC to 2 MHz on a 1 kHz grid under its header} {
+    list $curve_header [dict size $curve] [lindex [dict keys $curve] 0] [lindex [dict keys $curve] end]
+} {{# frequency_hz gain_db} 2001 0 2000000}
+test sweep-4.2 {the curve holds the printed gain at DC, 100 kHz and 200 kHz} {
+    list [expr {[dict get $curve 0] eq [dict get $curve_figures dc_gain_db]}] \
+        [expr {[dict get $curve 100000] eq [dict get $curve_figures gain_100k_db]}] \
+        [expr {[dict get $curve 200000] eq [dict get $curve_figures gain_200k_db]}]
+} {1 1 1}
+test sweep-4.3 {the curve's least attenuation from 600 kHz is within 0.05 dB above the refined one} {
+    set peak -1e9
+    dict for {frequency gain} $curve {
+        if {$frequency >= 600e3} {
+            set peak [expr {max($peak, $gain)}]
+        }
+    }
+    set attenuation [expr {[dict get $curve 0] - $peak}]
+    set least [dict get $curve_figures stop_min_db]
+    expr {$attenuation >= $least - 1e-6 && $attenuation <= $least + 0.05}
+} 1
+test sweep-4.4 {the figures are the same with and without the curve} {
+    expr {$curve_figures eq $uneven_figures}
+} 1
+test sweep-4.5 {a curve that cannot be written fails} -body {
+    model::sweep $ideal $folder [file join $folder no_such_folder response.txt]
+} -returnCodes error -match glob -result {the model sweep failed*cannot write*}
+
 # The check bench: steady input, code and calibration level; returns its figures.
 exec iverilog -g2012 -o [file join $folder check.vvp] [file join $root model litaf_model.sv] \
     [file join $root model check.sv] 2>@1

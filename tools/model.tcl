@@ -133,14 +133,20 @@ proc model::plusargs {parameters} {
     return $result
 }
 
-# Compiles the sweep into folder and runs it with the parameters; returns its figures.
-proc model::sweep {parameters folder} {
+# Compiles the sweep into folder and runs it with the parameters; returns its figures. With
+# a curve path the sweep also writes its gain from DC to 2 MHz there.
+proc model::sweep {parameters folder {curve ""}} {
     variable root
     variable sweep_figures
     set program [file join $folder sweep.vvp]
     exec iverilog -g2012 -o $program [file join $root model litaf_model.sv] \
         [file join $root model sweep.sv] 2>@1
-    set status [catch {exec vvp -n $program {*}[plusargs $parameters] 2>@1} output]
+    set arguments [plusargs $parameters]
+    if {$curve ne ""} {
+        file delete $curve
+        lappend arguments +response=$curve
+    }
+    set status [catch {exec vvp -n $program {*}$arguments 2>@1} output]
     if {$status} {
         error "the model sweep failed: [string trim $output]"
     }
@@ -152,7 +158,8 @@ proc model::at_corner {} {
     set netlist [deck::setting SIGNOFF_NETLIST]
     set parameters [parameters [array_parameters $netlist] [trim_capacitance $netlist] [blocks]]
     puts "model parameters: [plusargs $parameters]"
-    set figures [sweep $parameters [deck::setting SIGNOFF_DIR]]
+    set folder [deck::setting SIGNOFF_DIR]
+    set figures [sweep $parameters $folder [file join $folder response.txt]]
     return [dict merge $parameters $figures]
 }
 

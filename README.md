@@ -122,7 +122,7 @@ make check    # the tests, the drawn array, `signoff run` on signoff/caparray.to
               # signoff/litaf.toml, then the open items
 ```
 
-`bash .ci/run` installs what the project uses (make, Tcl and tcllib from Debian) and runs
+`bash .ci/run` installs what the project uses (make, Tcl, tcllib and gnuplot from Debian) and runs
 `make check`. The project also needs, already on the machine: the `signoff` command,
 ngspice 45, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the
 verdict, and only `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the
@@ -132,7 +132,10 @@ While designing, run one bench at one corner:
 `signoff sim signoff/litaf.toml passband --corner tt` (or `make bench BENCH=stability CORNER=ss_cold`),
 after `make layout` has drawn the array into `build/layout`. Other targets: `make blocks`
 (the block benches at tt with two mismatch draws), `make crossings` (outside CI, about half an
-hour on 8 cores) and `make picture` (`doc/caparray.png`).
+hour on 8 cores), `make picture` (`doc/caparray.png`) and `make plots`, which runs the model,
+the tone benches and the calibration at the three corners into `build/plots` and draws
+`doc/response.png` and `doc/calibration.png` with `tools/plots.tcl`. `make plots-draw` draws
+again from the runs already there (`PLOT_SAMPLES=4` for a short calibration run).
 
 ## Repository
 

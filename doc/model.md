@@ -109,6 +109,10 @@ the model with no input, so the start-up state and the offsets drop out. Its DFT
 gain on a 250 Hz grid up to 200 kHz and a 1 kHz grid from 600 kHz to 2 MHz, and each local
 extreme is refined on a 2 Hz grid. `ripple_db` is the peak-to-peak gain from DC to 200 kHz,
 and `stop_min_db` is the least attenuation from 600 kHz to 2 MHz against the DC gain.
+Given `+response=FILE`, the sweep also writes the gain on a 1 kHz grid from DC to 2 MHz into
+FILE (frequency in Hz and gain in dB, a line each). The model bench, and the edge bench for
+its model run, always ask for it as `response.txt` in the run folder, for `doc/response.png`.
+No bench reads it back.
 
 | Case | Ripple (dB) | Least attenuation (dB) | Gain at 200 kHz (dB) |
 |---|---|---|---|
