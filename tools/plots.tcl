@@ -197,7 +197,7 @@ proc plots::response_script {runs data output} {
     set date [run_date $logs]
     set script [terminal $output]
     append script [string map [list DATE $date] {set label 1 "Lines: model bench (real-number model, extracted capacitor ratios, schematic OTAs). Points: passband, edge and\nstop benches (transistors with the extracted array). signoff sim runs of DATE, drawn by tools/plots.tcl." at screen 0.5, screen 0.055 center font "sans,8"
-set multiplot layout 1,2 title "Litaf magnitude response at three corners" font "sans,11" margins 0.08,0.98,0.2,0.9 spacing 0.08
+set multiplot layout 1,2 title "Litaf magnitude response at three corners" font "sans,11" margins 0.08,0.98,0.2,0.88 spacing 0.08
 }]
     append script {set xlabel "frequency (kHz)"
 set ylabel "gain (dB)"
@@ -257,31 +257,34 @@ proc plots::calibration_script {runs data output count} {
         set colour [dict get $colours $corner]
         set title [dict get $labels $corner]
         lappend before "\"$data/calibration_$corner.txt\" using 1:2 with linespoints pt $type ps 0.6 lc rgb \"$colour\" title \"$title\""
-        lappend after "\"$data/calibration_$corner.txt\" using 1:3 with linespoints pt $type ps 0.6 lc rgb \"$colour\" title \"$title\""
+        lappend after "\"$data/calibration_$corner.txt\" using 1:3 with linespoints pt $type ps 0.6 lc rgb \"$colour\" notitle"
         incr type 2
     }
-    lappend before "47 with lines dt 2 lc rgb \"black\" title \"trim range at 1.8 V\"" \
+    lappend before "47 with lines dt 2 lc rgb \"black\" title \"trim range, +-47 mV\"" \
         "-47 with lines dt 2 lc rgb \"black\" notitle"
-    lappend after "3 with lines dt 2 lc rgb \"black\" title \"limit\"" \
+    lappend after "3 with lines dt 2 lc rgb \"black\" title \"limit, 3 mV\"" \
         "-3 with lines dt 2 lc rgb \"black\" notitle"
 
     set date [run_date $logs]
     set script [terminal $output]
     append script [string map [list DATE $date COUNT $count] {set label 1 "Calibration bench (real-number model), COUNT mismatch draws at each corner, each set sorted.\nsignoff sim runs of DATE, drawn by tools/plots.tcl." at screen 0.5, screen 0.055 center font "sans,8"
-set multiplot layout 1,2 title "Litaf output offset before and after calibration" font "sans,11" margins 0.08,0.98,0.2,0.9 spacing 0.08
+set multiplot layout 1,2 title "Litaf output offset before and after calibration" font "sans,11" margins 0.08,0.98,0.2,0.88 spacing 0.08
 }]
     append script [string map [list COUNT $count] {set xlabel "draw, sorted by offset"
 set ylabel "offset (mV)"
 set xrange [0:COUNT + 1]
-set key top left font "sans,8"
+set key bottom right font "sans,8"
 set title "before calibration"
 set yrange [-60:60]
 }]
+    if {$count <= 10} {
+        append script "set xtics 1\n"
+    }
     append script "plot [join $before ", \\\n    "]\n"
     append script {unset label 1
 set title "after calibration"
 set yrange [-4:4]
-set key off
+set key bottom right
 }
     append script "plot [join $after ", \\\n    "]\n"
     append script "unset multiplot\n"
