@@ -99,21 +99,22 @@ flow:
 
 # Datasheet plots: the model, the tone benches and the calibration at the three corners into
 # build/plots, then doc/response.png and doc/calibration.png. `make plots-draw` draws from the
-# runs already there. The runs go one after another, each on two cores, to keep within two
+# runs already there (PLOTS=response for one picture). The runs go one after another, each on two cores, to keep within two
 # simulations at a time.
 PLOT_CORNERS := tt ss_cold ff_hot
 PLOT_SAMPLES ?= 200
+PLOTS ?= response calibration
 PLOT_RUNS := $(PLOT_CORNERS:%=build/plots/model/%.log) $(PLOT_CORNERS:%=build/plots/tone/%.log) \
 	$(PLOT_CORNERS:%=build/plots/calibration/%.log)
 
 plots: plots-runs
-	tclsh tools/plots.tcl --samples $(PLOT_SAMPLES)
+	tclsh tools/plots.tcl --samples $(PLOT_SAMPLES) $(PLOTS)
 
 .NOTPARALLEL: plots-runs
 plots-runs: $(PLOT_RUNS)
 
 plots-draw:
-	tclsh tools/plots.tcl --samples $(PLOT_SAMPLES)
+	tclsh tools/plots.tcl --samples $(PLOT_SAMPLES) $(PLOTS)
 
 # a row that misses also exits non-zero; the plot script fails on any missing figure
 build/plots/model/%.log: layout FORCE
