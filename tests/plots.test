@@ -79,16 +79,17 @@ test plots-2.6 {a missing curve fails} -body {
     plots::curve [case known model tt spec model tt no_such.txt]
 } -returnCodes error -match glob -result {no file *no_such.txt}
 
-test plots-3.1 {calibration draws in sample order, with their figures} {
+test plots-3.1 {calibration draws in sample order, with their signed offsets and cycles} {
     set result {}
-    foreach draw [plots::calibration [case known calibration tt] tt 3] {
-        lappend result [dict get $draw offset_before_mv] [dict get $draw offset_after_mv]
+    foreach draw [plots::calibration [case known calibration ss_cold] ss_cold 3] {
+        lappend result [dict get $draw offset_before_signed_mv] \
+            [dict get $draw offset_after_signed_mv] [dict get $draw cycles]
     }
     set result
-} {12.5 0.8 -30.1 1.1 4.2 0.3}
+} {-8.4 0.6 328 22.0 -2.1 340 -1.3 0.9 328}
 test plots-3.2 {a garbled offset fails} -body {
     plots::calibration [case cal_garbled calibration tt] tt 2
-} -returnCodes error -match glob -result {*tt_sample_2/command.log:2: offset_after_mv is '0.8 mV', not a number}
+} -returnCodes error -match glob -result {*tt_sample_2/command.log:4: offset_after_signed_mv is '0.4 mV', not a number}
 test plots-3.3 {a draw without its cycle count fails} -body {
     plots::calibration [case cal_no_cycles calibration tt] tt 2
 } -returnCodes error -match glob -result {*tt_sample_2/command.log: no figure cycles}
@@ -113,16 +114,22 @@ test plots-4.2 {the transistor points go in kHz, the stop tone below zero} {
 test plots-4.3 {the model curve goes in kHz} {
     lrange [read_lines [file join $scratch data model_tt.txt]] 1 2
 } {{100.0 -0.271970} {200.0 -0.125757}}
-test plots-4.4 {the offsets before and after are each sorted, whatever the draw order} {
+test plots-4.4 {the signed offsets before and after are each sorted, whatever the draw order} {
     read_lines [file join $scratch data calibration_tt.txt]
-} {{1 -30.1 0.3} {2 4.2 0.8} {3 12.5 1.1}}
-test plots-4.5 {the pictures name their runs and views} {
+} {{1 -30.1 -1.1} {2 4.2 0.3} {3 12.5 0.8}}
+test plots-4.5 {each corner's key gives its worst offset after calibration and its longest search} {
+    set script [plots::read_text [file join $scratch data calibration.gp]]
+    list [string match {*"tt, worst 1.10 mV, at most 328 cycles"*} $script] \
+        [string match {*"ss_cold, worst 2.10 mV, at most 340 cycles"*} $script] \
+        [string match {*"ff_hot, worst 1.90 mV, at most 328 cycles"*} $script]
+} {1 1 1}
+test plots-4.6 {the pictures name their runs and views} {
     set script [read_lines [file join $scratch data response.gp]]
     list [string match {*model bench (real-number model, extracted capacitor ratios, schematic OTAs)*} $script] \
         [string match {*transistors with the extracted array*} $script] \
         [string match {*Calibration bench*real-number model*} [read_lines [file join $scratch data calibration.gp]]]
 } {1 1 1}
-test plots-4.6 {a garbled tone fails the draw and leaves the earlier picture alone} {
+test plots-4.7 {a garbled tone fails the draw and leaves the earlier picture alone} {
     set before [file mtime [file join $scratch doc response.png]]
     set copy [file join $scratch runs]
     file mkdir $copy
@@ -132,11 +139,11 @@ test plots-4.6 {a garbled tone fails the draw and leaves the earlier picture alo
     list [lindex $result 0] [string match {*not a number*} [lindex $result 1]] \
         [expr {[file mtime [file join $scratch doc response.png]] == $before}]
 } {1 1 1}
-test plots-4.7 {a missing calibration run fails the draw} {
+test plots-4.8 {a missing calibration run fails the draw} {
     set result [draw [case garbled] --samples 3 calibration]
     list [lindex $result 0] [string match {*no run folder*calibration*} [lindex $result 1]]
 } {1 1}
-test plots-4.8 {an unknown option fails} {
+test plots-4.9 {an unknown option fails} {
     lindex [draw [case known] --corner tt] 0
 } 1
 

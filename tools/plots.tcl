@@ -17,7 +17,7 @@ namespace eval plots {
         stop     post.log    atten_db -1 600e3
     }
     variable colours {tt "#1f4e9c" ss_cold "#2a8a3a" ff_hot "#c0392b"}
-    variable calibration_figures {offset_before_mv offset_after_mv cycles}
+    variable calibration_figures {offset_before_signed_mv offset_after_signed_mv cycles}
 }
 
 proc plots::read_text {path} {
@@ -230,19 +230,25 @@ proc plots::calibration_script {runs data output count} {
     variable labels
     variable colours
     set logs {}
+    set summary {}
     foreach corner $corners {
         set folder [file join $runs calibration $corner]
         set draws [calibration $folder $corner $count]
         set before {}
         set after {}
+        set worst 0.0
+        set longest 0
         foreach draw $draws {
-            lappend before [dict get $draw offset_before_mv]
-            lappend after [dict get $draw offset_after_mv]
+            lappend before [dict get $draw offset_before_signed_mv]
+            lappend after [dict get $draw offset_after_signed_mv]
+            set worst [expr {max($worst, abs([dict get $draw offset_after_signed_mv]))}]
+            set longest [expr {max($longest, [dict get $draw cycles])}]
         }
+        dict set summary $corner [format "%s, worst %.2f mV, at most %.0f cycles" $corner $worst $longest]
         set before [lsort -real $before]
         set after [lsort -real $after]
         set text "# calibration bench at $corner, $count draws from $folder, each column sorted\n"
-        append text "# rank offset_before_mv offset_after_mv\n"
+        append text "# rank offset_before_signed_mv offset_after_signed_mv\n"
         for {set index 0} {$index < $count} {incr index} {
             append text "[expr {$index + 1}] [lindex $before $index] [lindex $after $index]\n"
         }
@@ -257,7 +263,7 @@ proc plots::calibration_script {runs data output count} {
         set colour [dict get $colours $corner]
         set title [dict get $labels $corner]
         lappend before "\"$data/calibration_$corner.txt\" using 1:2 with linespoints pt $type ps 0.6 lc rgb \"$colour\" title \"$title\""
-        lappend after "\"$data/calibration_$corner.txt\" using 1:3 with linespoints pt $type ps 0.6 lc rgb \"$colour\" notitle"
+        lappend after "\"$data/calibration_$corner.txt\" using 1:3 with linespoints pt $type ps 0.6 lc rgb \"$colour\" title \"[dict get $summary $corner]\""
         incr type 2
     }
     lappend before "47 with lines dt 2 lc rgb \"black\" title \"trim range, +-47 mV\"" \
@@ -273,9 +279,9 @@ set multiplot layout 1,2 title "Litaf output offset before and after calibration
     append script [string map [list COUNT $count] {set xlabel "draw, sorted by offset"
 set ylabel "offset (mV)"
 set xrange [0:COUNT + 1]
-set key bottom right font "sans,8"
+set key top right font "sans,8"
 set title "before calibration"
-set yrange [-60:60]
+set yrange [-60:75]
 }]
     if {$count <= 10} {
         append script "set xtics 1\n"
@@ -283,8 +289,8 @@ set yrange [-60:60]
     append script "plot [join $before ", \\\n    "]\n"
     append script {unset label 1
 set title "after calibration"
-set yrange [-4:4]
-set key bottom right
+set yrange [-4:6]
+set ytics 1
 }
     append script "plot [join $after ", \\\n    "]\n"
     append script "unset multiplot\n"
