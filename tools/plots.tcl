@@ -273,8 +273,8 @@ proc plots::calibration_script {runs data output count} {
 
     set date [run_date $logs]
     set script [terminal $output]
-    append script [string map [list DATE $date COUNT $count] {set label 1 "Calibration bench (real-number model), COUNT mismatch draws at each corner, each set sorted.\nsignoff sim runs of DATE, drawn by tools/plots.tcl." at screen 0.5, screen 0.055 center font "sans,8"
-set multiplot layout 1,2 title "Litaf output offset before and after calibration" font "sans,11" margins 0.08,0.98,0.2,0.88 spacing 0.08
+    append script [string map [list DATE $date COUNT $count] {set label 1 "Calibration bench: real-number model with the sequencer RTL, extracted capacitor ratios, and each draw's\noffsets, gains and trim steps from schematic block runs. signoff sim runs of DATE, drawn by tools/plots.tcl." at screen 0.5, screen 0.055 center font "sans,8"
+set multiplot layout 1,2 title "Litaf output offset before and after calibration, COUNT mismatch draws a corner, sorted" font "sans,11" margins 0.08,0.98,0.2,0.88 spacing 0.08
 }]
     append script [string map [list COUNT $count] {set xlabel "draw, sorted by offset"
 set ylabel "offset (mV)"
