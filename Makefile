@@ -6,7 +6,8 @@ ARRAY_CONFIG := signoff/caparray.toml
 TONE_BENCHES := passband edge stop
 MAKEFLAGS += --jobs=3
 
-.PHONY: all response check test generated signoff bench blocks crossings layout picture clean
+.PHONY: all response check test generated signoff bench blocks crossings layout picture clean \
+	plots plots-runs plots-draw
 
 all: response
 
@@ -108,3 +109,35 @@ powerup: layout
 		status=$$?; cat build/powerup/transistors.log; exit $$status
 	$(SIGNOFF) sim $(CONFIG) calibration --corner tt --samples 0 --out build/powerup/model > build/powerup/model.log 2>&1; \
 		status=$$?; cat build/powerup/model.log; exit $$status
+
+# Datasheet plots: the model, the tone benches and the calibration at the three corners into
+# build/plots, then doc/response.png and doc/calibration.png. `make plots-draw` draws from the
+# runs already there (PLOTS=response for one picture). The runs go one after another, each on
+# two cores, to keep within two simulations at a time.
+PLOT_CORNERS := tt ss_cold ff_hot
+PLOT_SAMPLES ?= 200
+PLOTS ?= response calibration
+PLOT_RUNS := $(PLOT_CORNERS:%=build/plots/model/%.log) $(PLOT_CORNERS:%=build/plots/tone/%.log) \
+	$(PLOT_CORNERS:%=build/plots/calibration/%.log)
+
+plots: plots-runs
+	tclsh tools/plots.tcl --samples $(PLOT_SAMPLES) $(PLOTS)
+
+.NOTPARALLEL: plots-runs
+plots-runs: $(PLOT_RUNS)
+
+plots-draw:
+	tclsh tools/plots.tcl --samples $(PLOT_SAMPLES) $(PLOTS)
+
+# a row that misses also exits non-zero; the plot script fails on any missing figure
+build/plots/model/%.log: layout FORCE
+	@mkdir -p $(@D)
+	-$(SIGNOFF) sim $(CONFIG) model --corner $* --out $(@D)/$* > $@ 2>&1
+
+build/plots/tone/%.log: layout FORCE
+	@mkdir -p $(@D)
+	-$(SIGNOFF) sim $(CONFIG) $(TONE_BENCHES) --corner $* --samples 0 -j 2 --out $(@D)/$* > $@ 2>&1
+
+build/plots/calibration/%.log: layout FORCE
+	@mkdir -p $(@D)
+	-$(SIGNOFF) sim $(CONFIG) calibration --corner $* --samples $(PLOT_SAMPLES) -j 2 --out $(@D)/$* > $@ 2>&1
