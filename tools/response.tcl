@@ -6,6 +6,7 @@ set rows {
     passband thd         "THD at 100 kHz, 1 Vpp" dB
     passband power       "supply power" mW
     edge     gain_200k   "gain at 200 kHz" dB
+    edge     model_agreement "model minus transistors" dB
     stop     atten_600k  "attenuation at 600 kHz" dB
 }
 
