@@ -28,18 +28,7 @@ module calibrate;
         .clk(ph2), .rst_n, .cal, .cmp, .trim, .half, .done
     );
 
-    // phases of benches/phases.inc: ph1e and ph2e fall 3 ns before ph1 and ph2
-    task automatic cycle();
-        ph1 = 1'b1;
-        ph1e = 1'b1;
-        #114 ph1e = 1'b0;
-        #3 ph1 = 1'b0;
-        #8 ph2 = 1'b1;
-        ph2e = 1'b1;
-        #114 ph2e = 1'b0;
-        #3 ph2 = 1'b0;
-        #8;
-    endtask
+    `include "phases.svh"
 
     integer edges = 0;
     integer done_at = 0;

@@ -17,17 +17,7 @@ module check;
     real value;
     integer cycles, ones, n;
 
-    task automatic cycle();
-        ph1 = 1'b1;
-        ph1e = 1'b1;
-        #114 ph1e = 1'b0;
-        #3 ph1 = 1'b0;
-        #8 ph2 = 1'b1;
-        ph2e = 1'b1;
-        #114 ph2e = 1'b0;
-        #3 ph2 = 1'b0;
-        #8;
-    endtask
+    `include "phases.svh"
 
     initial begin
         x = $value$plusargs("x=%f", value) ? value : 0.0;

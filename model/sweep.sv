@@ -35,18 +35,7 @@ module sweep;
 
     real response[SAMPLES];
 
-    // phases of benches/phases.inc: ph1e and ph2e fall 3 ns before ph1 and ph2
-    task automatic cycle();
-        ph1 = 1'b1;
-        ph1e = 1'b1;
-        #114 ph1e = 1'b0;
-        #3 ph1 = 1'b0;
-        #8 ph2 = 1'b1;
-        ph2e = 1'b1;
-        #114 ph2e = 1'b0;
-        #3 ph2 = 1'b0;
-        #8;
-    endtask
+    `include "phases.svh"
 
     function real gain_db(input real frequency);
         real angle, re, im;

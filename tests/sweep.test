@@ -187,7 +187,7 @@ test sweep-4.5 {a curve that cannot be written fails} -body {
 } -returnCodes error -match glob -result {the model sweep failed*cannot write*}
 
 # The check bench: steady input, code and calibration level; returns its figures.
-exec iverilog -g2012 -o [file join $folder check.vvp] [file join $root model litaf_model.sv] \
+exec iverilog -g2012 -I [file join $root model] -o [file join $folder check.vvp] [file join $root model litaf_model.sv] \
     [file join $root model check.sv] 2>@1
 proc check {parameters} {
     global folder

@@ -46,7 +46,7 @@ proc calibration::simulate {parameters folder} {
     variable root
     variable figures
     set program [file join $folder calibrate.vvp]
-    exec iverilog -g2012 -o $program [file join $root model litaf_model.sv] \
+    exec iverilog -g2012 -I [file join $root model] -o $program [file join $root model litaf_model.sv] \
         [file join $root rtl litaf_cal.sv] [file join $root model calibrate.sv] 2>@1
     set status [catch {exec vvp -n $program {*}[model::plusargs $parameters] 2>@1} output]
     set channel [open [file join $folder calibrate.log] w]

@@ -134,7 +134,7 @@ proc model::sweep {parameters folder {curve ""}} {
     variable root
     variable sweep_figures
     set program [file join $folder sweep.vvp]
-    exec iverilog -g2012 -o $program [file join $root model litaf_model.sv] \
+    exec iverilog -g2012 -I [file join $root model] -o $program [file join $root model litaf_model.sv] \
         [file join $root model sweep.sv] 2>@1
     set arguments [plusargs $parameters]
     if {$curve ne ""} {

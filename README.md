@@ -12,10 +12,13 @@ folded-cascode OTAs hold the three poles, and a fourth adds the branches. The su
 reset: a second feedback capacitor takes away last sample's charge, so its virtual ground stays
 put and its output is held from the fall of ph2 through ph1, when the ADC samples it.
 
-This is the second stage of the design. Every block is on transistors and every transistor
-row of the sign-off holds at the three corners, with the coefficient array drawn in Magic,
-extracted and simulated inside the filter. The model, the calibration sequencer and the
-datasheet come next. `signoff/pending` lists everything that is not met yet.
+Every part of the specification is built: the whole filter on transistors at the three
+corners with the coefficient array drawn in Magic and extracted, a real-number SystemVerilog
+model fed by block runs at each corner, the calibration sequencer `litaf_cal` in
+SystemVerilog through the stock OpenROAD flow, the calibration over 200 mismatch draws at
+each corner, and a recorded power-up calibration of the whole circuit on transistors. The
+[datasheet](doc/datasheet.md) describes the IP for its users. `signoff/pending` lists what is
+not met.
 
 ## Block diagram
 
