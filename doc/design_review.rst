@@ -7,7 +7,9 @@ second review of the plan added R18. Each finding below gives the failing case, 
 the fix, and the run that covers it. Figures name their run and their view.
 
 The runs are ``signoff sim signoff/litaf.toml BENCH --corner C`` on the circuits of this
-stage, 2026-12-22 between 18:10 and 18:40 ("corner runs", one thread a run). Block benches
+stage, 2026-12-22 between 18:10 and 18:40 ("corner runs", one thread a run). The model stage
+added "model runs" (the ``model`` bench at each corner, about 22:15) and "calibration runs"
+(``calibration --corner C --samples 200``, between 22:36 and 23:00), on the same circuits. Block benches
 ran with ``--samples 2``: two seeded mismatch draws, each holding many instances that draw
 their own mismatch. "Schematic" means the transistor netlists of ``ip/`` with estimated wire
 loads. In every whole-filter run the coefficient array is the ``caparray`` layout, extracted
@@ -71,25 +73,46 @@ schematic. The crossings of the ranges are in ``doc/crossings.md``.
      - A half step during the search (R12), preamp gain of at least 20, nine votes a bit.
      - ``comparator`` bench, 32 preamp and latch pairs in each of two seeded draws with the
        filter's clock timing, schematic, corner runs: input-referred offset 0.12 mV sigma at tt, 0.15 at ss_cold and 0.21 at ff_hot, no pair beyond 0.56 mV, no wrong decision at +-0.75 mV (half a step) in any pair, and the least preamp gain 32.5, 31.8 and 25.3. The sequencer bench and the
-       calibration bench: the model stage.
+       calibration bench below.
+
+       ``sequencer`` bench (``signoff sim signoff/litaf.toml sequencer``, Icarus, the RTL
+       around a behavioural loop): failures 0 over 358 calibrations, with offsets on a step
+       edge and just under one step, a comparator that is wrong on 4 of every 9 decisions
+       near the trip point, and ``cal`` and reset dropped mid-search; reset_unknowns 0. The
+       planted fault (a vote counter one bit short, so 8 or 9 high votes wrap) gave 510
+       failures.
+
+       ``calibration`` bench (the draw's amplifiers, comparator and trim DAC on transistors
+       with the extracted array, then the model with the RTL), 200 draws at each corner,
+       calibration runs: worst output offset after calibration 1.45 mV at tt, 1.13 at ss_cold
+       and 1.23 at ff_hot (at most 3), every draw in 328 cycles, with a stated
+       comparator decision noise of 0.6 mV a decision.
    * - R6
      - The stopband claim began at the wrong frequency.
      - minor
      - The plan gives the 37 dB crossing (573 kHz) and the floor from 600 kHz apart.
      - ``stop`` bench, extracted array, corner runs: 40.64 dB at tt, 40.49 at ss_cold and
-       40.70 at ff_hot at 600 kHz. ``model.stop_min_db``: the model stage.
+       40.70 at ff_hot at 600 kHz. ``model`` bench (model runs): least attenuation from
+       600 kHz to 2 MHz 40.967 dB at tt, 40.963 at ss_cold and 40.983 at ff_hot, with the
+       notch at 674 kHz.
    * - R7
      - MIM matching was said to be 0.56 % a unit.
      - not confirmed
      - None: the kit's model gives 0.09 % for a 5 x 5 um unit.
      - ``ratios`` bench of ``signoff/caparray.toml`` on the extracted array: worst
        coefficient ratio error 0.037 % (coefficient a), with every coupling onto a virtual
-       ground counted. The model with extracted ratios: the model stage.
+       ground counted. ``model`` bench with the extracted ratios and strays (model runs):
+       ripple 0.2761 dB and least stopband attenuation 40.96 to 40.98 dB at the three
+       corners, against 0.275 dB and 40.85 dB for the ideal unit counts; the model stays
+       within 0.008 dB of the transistors at 200 kHz (``edge.model_delta_db``).
    * - R8
      - The CPU budget undercounted the whole-circuit runs.
      - minor
      - Each whole-circuit run is timed and held under 5 minutes on one thread.
-     - See R17 for the passband run. CI's wall time is in the README.
+     - See R17 for the passband run. One calibration draw (three block decks of 0.7, 2.2
+       and 4.5 to 5.4 s, then the model and the RTL in Icarus in under a second) takes 7.3
+       to 8.6 s on one thread; 200 draws took 334 s at tt with five at a time (calibration
+       runs).
    * - R9
      - One OTA cell sees feedback factors from 0.22 to 0.9, and the hold phase was not
        checked.
@@ -112,8 +135,13 @@ schematic. The crossings of the ranges are in ``doc/crossings.md``.
      - The sequencer waits 256 cycles and ends at cycle 328.
      - ``startup`` bench, extracted array, corner runs: every OTA output common mode within
        20 mV of VCMO 8 cycles after the 10 us ramp at tt, 6 at ss_cold and 6 at ff_hot
-       (``doc/failures/cmfb-output-common-mode.md``, third attempt). The recorded power-up
-       calibration: the model stage.
+       (``doc/failures/cmfb-output-common-mode.md``, third attempt).
+
+       Recorded power-up calibration (``make powerup``, whole filter on transistors with the
+       extracted array and the RTL in d_cosim, 10 us supply ramp, ``doc/powerup.md``): done
+       at cycle 328 at tt with +0.70 mV left (code 32), and at cycle 328 at ss_cold with -0.64 mV left (code 31). The calibration bench starts
+       the model from a random state of each accumulator (uniform over +-0.5 V) and ended
+       every one of its 600 draws at cycle 328.
    * - R12
      - The half-size trim capacitor can't be drawn: the LSB is already the kit generator's
        smallest MIM, and the IP had no port for it.

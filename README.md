@@ -53,21 +53,33 @@ virtual-ground wire runs on metal 4 over a metal 3 vss plane, between vss lines.
 
 Every whole-filter figure is from the transistor schematic with the coefficient array
 extracted from its layout (capacitance only) in the same run ("extracted array"); the other
-blocks carry estimated wire loads. Block figures are schematic. Min and max are over the
-three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot
-(1.98 V, 125 C, low R and C). "Corner runs" are `signoff sim signoff/litaf.toml BENCH
---corner C` on this stage's circuits, 2026-12-22 between 18:10 and 18:40; block benches ran
-with two seeded mismatch draws (`--samples 2`), each with many instances. "Sign-off run" is
-`signoff run` inside `bash .ci/run` on a clean clone, 2026-12-22 at 19:51 (`SIGNOFF PASS
-caparray`, `SIGNOFF OPEN litaf` with only the model stage's rows open, the planted fault
-caught); every row figure it printed equals the corner runs'.
+blocks carry estimated wire loads. Block figures are schematic. Model figures are from the
+real-number model with the extracted array's capacitors and the blocks simulated at that
+corner. Min and max are over the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C). The runs, all on 2026-12-22:
 
-| Parameter | Min | Typ | Max | Unit | Limit | Run, view |
-|---|---|---|---|---|---|---|
+- "corner runs": `signoff sim signoff/litaf.toml BENCH --corner C` between 18:10 and 18:40,
+  block benches with two seeded mismatch draws (`--samples 2`), each with many instances. The
+  circuits have not changed since; the passband, edge and stop benches, run again between
+  22:01 and 22:10 for the response plot, gave the same figures;
+- "model runs": `signoff sim signoff/litaf.toml model --corner C`, about 22:15;
+- "calibration runs": `signoff sim signoff/litaf.toml calibration --corner C --samples 200`,
+  between 22:36 and 23:00, 200 seeded mismatch draws at each corner, each draw's blocks on
+  transistors and then the model with the sequencer's RTL;
+- "power-up runs": `make powerup` at tt, 21:48, and the same deck at ss_cold, 22:41
+  (`doc/powerup.md`);
+- "sequencer and flow runs": `signoff sim signoff/litaf.toml sequencer` and `... flow`, about
+  21:25;
+- "sign-off run": `signoff run` inside `bash .ci/run` on a clean clone at 19:51, on the same
+  circuits (the five mismatch draws of the passband bench).
+
 | Gain at 100 kHz, 1 Vpp | -0.313 | -0.309 | -0.304 | dB | -0.5 to 0.5 | corner runs, passband, extracted array |
 | Gain at 100 kHz, 5 mismatch draws at tt | -0.314 | | -0.304 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array |
 | Gain at 200 kHz | -0.173 | -0.168 | -0.158 | dB | -0.5 to 0.5 | corner runs, edge, extracted array |
 | Attenuation at 600 kHz | 40.49 | 40.64 | 40.70 | dB | at least 37 | corner runs, stop, extracted array |
+| Passband ripple, DC to 200 kHz | 0.2761 | 0.2761 | 0.2762 | dB | at most 0.5 | model runs |
+| Least attenuation, 600 kHz to 2 MHz | 40.963 | 40.967 | 40.983 | dB | at least 37 (stretch 40) | model runs |
+| Model minus transistors at 200 kHz | 0.000003 | 0.00044 | 0.0079 | dB | at most 0.2 | tone runs, edge, model and extracted array |
 | THD, 1 Vpp at 100 kHz | -84.2 | -84.0 | -79.2 | dB | at most -60 | corner runs, passband, extracted array |
 | Supply power | 0.853 | 0.958 | 1.096 | mW | at most 1.5 at tt | corner runs, passband, extracted array |
 | Phase margin, differential, worst of 8 loops | 72.6 | 76.0 | 80.5 | deg | at least 60 | corner runs, stability, extracted array |
@@ -76,6 +88,12 @@ caught); every row figure it printed equals the corner runs'.
 | In-band SNR against 1 Vpp, estimate | 65.3 | 66.8 | 68.0 | dB | stretch, no limit | corner runs, noise, extracted array |
 | Whole-filter trim step at tt, codes 0 to 63 | | 1.484 | | mV | 1.5 at 1.8 V | corner run, trim_step, extracted array |
 | Output offset before calibration, 10 draws at tt | -11.3 | 6.3 sigma | +7.6 | mV | trim range | `signoff sim ... offset --corner tt --samples 10`, extracted array |
+| Output offset before calibration, worst of 200 draws | 17.75 | 17.84 | 19.10 | mV | at most 47 (stretch) | calibration runs, model |
+| Output offset after calibration, worst of 200 draws | 1.13 | 1.45 | 1.45 | mV | at most 3 | calibration runs, model with the RTL |
+| Calibration time, every draw | 328 | 328 | 328 | cycles | at most 512 | calibration runs, model with the RTL |
+| Power-up calibration on transistors, offset left | -0.64 | +0.70 | | mV | at most 3 | power-up runs at ss_cold and tt, extracted array |
+| Sequencer bench: failures, unknown outputs after reset | | 0, 0 | | | 0 | sequencer run, RTL in Icarus |
+| Sequencer flow: violations, setup and hold slack | | 0, 46.3, 0.233 | | -, ns, ns | 0, at least 0 | flow run, sky130hd, slow and fast with 5 % derate |
 | Worst coefficient ratio error | | 0.037 | | % | at most 0.2 | `signoff run signoff/caparray.toml`, extracted |
 | OTA DC gain over +-0.26 V a side, `ota` | 64.4 | 65.2 | 65.9 | dB | at least 60 | corner runs, ota, schematic |
 | OTA DC gain over +-0.26 V a side, `ota_sum` | 64.4 | 65.2 | 65.7 | dB | at least 60 | corner runs, ota, schematic |
@@ -98,8 +116,10 @@ comparator decision, and the trim DAC's middle step in one draw).
 
 One passband run (161 cycles) at tt takes 91 s on one thread on this project's machine
 (`signoff sim signoff/litaf.toml passband --corner tt`, with other runs sharing it), against
-182 s before KLU and the 10 ns internal step cap. That CI run took 7 minutes 50 seconds on 8
-cores with nothing else running.
+182 s before KLU and the 10 ns internal step cap. One calibration draw takes 7.3 to 8.6 s on
+one thread (0.7 s for the amplifier deck, 2.2 s for the comparator, 4.5 to 5.4 s for the trim
+DAC, and under a second for the model with the RTL in Icarus), so the 600 draws of a sign-off
+run take about 85 core-minutes. The model's full sweep takes 5.5 s.
 
 ## Signals
 
@@ -125,32 +145,41 @@ make check    # the tests, the drawn array, `signoff run` on signoff/caparray.to
               # signoff/litaf.toml, then the open items
 ```
 
-`bash .ci/run` installs what the project uses (make, Tcl, tcllib and gnuplot from Debian) and runs
-`make check`. The project also needs, already on the machine: the `signoff` command,
-ngspice 45, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the
-verdict, and only `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the
-run ends with `SIGNOFF OPEN`.
+`bash .ci/run` installs what the project uses (make, Tcl, tcllib and gnuplot from Debian) and
+runs `make check`. The project also needs, already on the machine: the `signoff` command,
+ngspice 45 with d_cosim, Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD and Yosys with
+the OpenROAD flow scripts under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. `signoff`
+is the project's sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed
+off. While items stand in `signoff/pending` the run ends with `SIGNOFF OPEN`.
 
 While designing, run one bench at one corner:
 `signoff sim signoff/litaf.toml passband --corner tt` (or `make bench BENCH=stability CORNER=ss_cold`),
-after `make layout` has drawn the array into `build/layout`. Other targets: `make blocks`
-(the block benches at tt with two mismatch draws), `make crossings` (outside CI, about half an
-hour on 8 cores), `make picture` (`doc/caparray.png`) and `make plots`, which runs the model,
-the tone benches and the calibration at the three corners into `build/plots` and draws
-`doc/response.png` and `doc/calibration.png` with `tools/plots.tcl`. `make plots-draw` draws
-again from the runs already there (`PLOT_SAMPLES=4` for a short calibration run).
+after `make layout` has drawn the array into `build/layout`. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make sequencer` | the sequencer's self-checking bench in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, into `build/flow` |
+| `make blocks` | the block benches at tt with two mismatch draws |
+| `make powerup` | the recorded power-up calibration, outside CI (about 9 minutes) |
+| `make crossings` | the crossings of the ranges, outside CI (about half an hour on 8 cores) |
+| `make plots` | the model, the tone benches and 200 calibration draws at each corner into `build/plots`, then `doc/response.png` and `doc/calibration.png` (`make plots-draw` draws from runs already there) |
+| `make picture` | `doc/caparray.png` |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, with the reason for each size beside the device; `litaf.spice` only connects them |
-| `benches/` | plain ngspice decks: the whole-filter benches with their shared fixture, the block benches (`ota`, `bias`, `comparator`, `trim`), and `crossings/` |
+| `rtl/` | the calibration sequencer `litaf_cal` in SystemVerilog |
+| `model/` | the real-number model of the filter, its sweep, its calibration top and a DC check bench |
+| `benches/` | plain ngspice decks: the whole-filter benches with their shared fixture, the block benches, the per-draw block decks (`blocks_*.sp`), the sequencer's testbench, the recorded power-up run, and `crossings/` |
+| `flow/` | the sequencer's flow configuration, constraints and script |
 | `layout/` | the Magic Tcl script that draws `caparray`, and the KLayout script of its picture |
-| `tools/` | the measurements (tone fit, phase margin, start-up settling, noise estimate, array ratios), the crossings table and the netlist generators |
+| `tools/` | the measurements and bench drivers (tone fit, phase margin, start-up settling, noise estimate, array ratios, deck runner, model, calibration, sequencer, power-up record, plots), the crossings table and the netlist generators |
 | `tests/` | tcltest suites of the measurements, their input records in `cases/`, planted faults in `faults/` |
 | `signoff/` | the filter's configuration with its locked limits, the array's configuration, and the open items |
-| `doc/` | the design review table, the crossings, the array's picture and one note per design failure in `failures/` |
+| `doc/` | the datasheet, the design review table, the model, sequencer and power-up notes, the crossings, the plots and one note per design failure in `failures/` |
 
 `ip/caparray.spice` and `benches/stability_network.inc` are generated by `tools/gen_caparray.tcl`
 and `tools/gen_stability.tcl`, and a test checks that they match.

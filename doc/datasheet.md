@@ -83,7 +83,7 @@ Runs:
   22:01 and 22:10, which gave the same figures (the response plot's points);
 - model runs: `signoff sim signoff/litaf.toml model --corner C`, 2026-12-22 about 22:15;
 - calibration runs: `signoff sim signoff/litaf.toml calibration --corner C --samples 200`,
-  2026-12-22 between 22:36 and @@CALEND@@, 200 seeded mismatch draws at each corner;
+  2026-12-22 between 22:36 and 23:00, 200 seeded mismatch draws at each corner;
 - power-up run: `make powerup`, 2026-12-22 at 21:48 (`doc/powerup.md`);
 - flow run: `signoff sim signoff/litaf.toml flow`, 2026-12-22 about 21:25.
 
@@ -101,7 +101,10 @@ Runs:
 | Phase margin, differential, worst of 8 loops | 72.6 | 76.0 | 80.5 | deg | at least 60 | corner runs, stability, extracted array |
 | Phase margin, common mode, worst of 8 loops | 88.3 | 89.9 | 90.1 | deg | at least 45 | corner runs, stability, extracted array |
 | Start-up after a 10 us supply ramp, 20 mV band | 6 | 8 | 8 | cycles | at most 100 | corner runs, startup, extracted array |
-@@CALROWS@@
+| Output offset before calibration, worst of 200 draws | 17.75 | 17.84 | 19.10 | mV | inside the trim range (stretch row 47) | calibration runs, model |
+| Output offset before calibration, sigma of 200 draws | 6.78 | 6.94 | 7.33 | mV | | calibration runs, model |
+| Output offset after calibration, worst of 200 draws | 1.13 | 1.45 | 1.45 | mV | at most 3 | calibration runs, model with the RTL |
+| Calibration time, every draw | 328 | 328 | 328 | cycles | at most 512 | calibration runs, model with the RTL |
 | Calibration, whole circuit at tt | | 328 cycles, +0.70 mV after | | | at most 512, 3 mV | power-up run, transistors with the RTL |
 | Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.63 | mV | 1.5 at 1.8 V | corner runs, trim, extracted array |
 | Trim range | +-42.7 | +-47.0 | +-51.7 | mV | +-47 at 1.8 V | corner runs, trim, extracted array |
@@ -110,8 +113,9 @@ Runs:
 | Sequencer setup and hold slack, slow and fast, 5 % derate | | 46.3 / 0.233 | | ns | at least 0 | flow run, sky130hd, routed |
 
 The power and trim rows run from ss_cold to ff_hot as the supply does. The model's ripple
-and stopband stand within 0.02 dB of the ideal coefficients' (0.275 dB and 40.85 dB), because
-the extracted ratios err by at most 0.037 % and the OTAs give 2000 to 2400 V/V.
+is within 0.002 dB of the ideal unit counts' 0.275 dB and its stopband floor 0.12 dB above
+their 40.85 dB, because the extracted ratios err by at most 0.037 % and the OTAs give 1900 to
+2400 V/V.
 
 ![Magnitude response](response.png)
 
@@ -138,7 +142,16 @@ us); `cal` may then be lowered, and `done` and the code stay. A new rise of `cal
 calibration with its own wait. If `cal` falls before the end, the last complete result (31
 after reset) goes back on the pins. `doc/sequencer.md` has the states.
 
-@@CALTEXT@@
+Over 200 seeded mismatch draws at each corner (calibration runs), the output offset before
+calibration has a sigma of 6.8 to 7.3 mV and reaches 19.1 mV at worst (ss_cold), well
+inside the +-42.5 mV range at 1.62 V. After calibration every draw ends within 1.45 mV (tt),
+1.13 mV (ss_cold) and 1.23 mV (ff_hot), and every draw takes 328 cycles. Each draw's
+amplifier offsets and gains, comparator trip point and trim steps come from transistor runs
+of that draw with the extracted array, and the model with the sequencer's RTL then runs the
+power-up calibration from a random start-up state. The comparator's decision noise is a
+stated 0.6 mV rms a decision, not a simulated figure, and it is why some draws end beyond
+half a step. The whole circuit on transistors with the RTL (power-up runs at tt and ss_cold,
+`doc/powerup.md`) reached done at cycle 328 with +0.70 and -0.64 mV left.
 
 ![Offset before and after calibration](calibration.png)
 

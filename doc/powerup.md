@@ -39,6 +39,14 @@ comparator decks print (their nominal offsets are below 0.03 mV), so it misses t
 transistors' own systematic offset by that much. Its -0.383 mV at code 31 is the trim DAC's
 middle-code error: the MSB step (47.65 mV) is 0.77 mV larger than the sum of the other five.
 
+## At ss_cold
+
+The same deck at ss_cold (1.62 V, -40 C, high R and C), `signoff sim
+benches/powerup/powerup.toml powerup --corner ss_cold`, 2026-12-22 at 22:41, took 7 min 19 s
+on one thread. It reached done at cycle 328 on code 31, with -0.638 mV before and after
+calibration: code 31 already leaves the output within half a step (0.68 mV at 1.62 V), and
+the search came back to it.
+
 ## Earlier run
 
 The first run of the same deck let ngspice reduce the transient tolerance trtol to 1, as it
