@@ -84,7 +84,8 @@ Runs:
 - model runs: `signoff sim signoff/litaf.toml model --corner C`, 2026-12-22 about 22:15;
 - calibration runs: `signoff sim signoff/litaf.toml calibration --corner C --samples 200`,
   2026-12-22 between 22:36 and 23:00, 200 seeded mismatch draws at each corner;
-- power-up run: `make powerup`, 2026-12-22 at 21:48 (`doc/powerup.md`);
+- power-up runs: `make powerup` at tt, 2026-12-22 at 21:48, and the same deck at ss_cold at
+  22:41 (`doc/powerup.md`);
 - flow run: `signoff sim signoff/litaf.toml flow`, 2026-12-22 about 21:25.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run, view |
@@ -105,7 +106,7 @@ Runs:
 | Output offset before calibration, sigma of 200 draws | 6.78 | 6.94 | 7.33 | mV | | calibration runs, model |
 | Output offset after calibration, worst of 200 draws | 1.13 | 1.45 | 1.45 | mV | at most 3 | calibration runs, model with the RTL |
 | Calibration time, every draw | 328 | 328 | 328 | cycles | at most 512 | calibration runs, model with the RTL |
-| Calibration, whole circuit at tt | | 328 cycles, +0.70 mV after | | | at most 512, 3 mV | power-up run, transistors with the RTL |
+| Offset left by a power-up calibration on transistors, 328 cycles | -0.64 | +0.70 | | mV | at most 3 | power-up runs at ss_cold and tt, extracted array with the RTL |
 | Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.63 | mV | 1.5 at 1.8 V | corner runs, trim, extracted array |
 | Trim range | +-42.7 | +-47.0 | +-51.7 | mV | +-47 at 1.8 V | corner runs, trim, extracted array |
 | Comparator input offset, sigma | 0.12 | 0.12 | 0.21 | mV | at most 0.3 (plan) | corner runs, comparator, schematic |
