@@ -116,6 +116,13 @@ proc flow::run {work} {
     set log [file join $work flow.log]
     set command [list make -f [file join $::env(FLOW_HOME) Makefile] \
         DESIGN_CONFIG=[file join $root flow config.mk] WORK_HOME=$work NUM_CORES=2]
+
+    # Under `make check` the parent make's job flags reach this make through the
+    # environment, and the flow's steps then race (no rule for 2_1_floorplan.sdc). The flow
+    # runs its steps in order and its tools on NUM_CORES, so it starts without them.
+    foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEFILES} {
+        unset -nocomplain ::env($name)
+    }
     if {[catch {exec {*}$command >& $log} message]} {
         set tail [join [lrange [split [string trimright [read_file $log]] \n] end-20 end] \n]
         error "the flow failed: $message\n$tail"
