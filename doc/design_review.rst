@@ -112,7 +112,8 @@ schematic. The crossings of the ranges are in ``doc/crossings.md``.
      - See R17 for the passband run. One calibration draw (three block decks of 0.7, 2.2
        and 4.5 to 5.4 s, then the model and the RTL in Icarus in under a second) takes 7.3
        to 8.6 s on one thread; 200 draws took 334 s at tt with five at a time (calibration
-       runs).
+       runs). ``bash .ci/run`` on a clean clone, with the 600 draws, the three planted
+       faults and the flow, took 21 min 21 s on 8 cores (the README's sign-off run).
    * - R9
      - One OTA cell sees feedback factors from 0.22 to 0.9, and the hold phase was not
        checked.

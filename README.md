@@ -70,9 +70,14 @@ corner. Min and max are over the three sign-off corners: tt (1.8 V, 27 C), ss_co
   (`doc/powerup.md`);
 - "sequencer and flow runs": `signoff sim signoff/litaf.toml sequencer` and `... flow`, about
   21:25;
-- "sign-off run": `signoff run` inside `bash .ci/run` on a clean clone at 19:51, on the same
-  circuits (the five mismatch draws of the passband bench).
+- "sign-off run": `signoff run` inside `bash .ci/run` on a clean clone, started at 23:29
+  (`SIGNOFF PASS caparray` and `SIGNOFF PASS litaf`, 20 of 20 rows and the 3 planted faults
+  of litaf, 200 tests passed, 21 min 21 s on 8 cores). Every row figure it printed equals the
+  runs above, and its five mismatch draws of the passband bench equal those of the
+  previous stage's sign-off run (19:51).
 
+| Parameter | Min | Typ | Max | Unit | Limit | Run, view |
+|---|---|---|---|---|---|---|
 | Gain at 100 kHz, 1 Vpp | -0.313 | -0.309 | -0.304 | dB | -0.5 to 0.5 | corner runs, passband, extracted array |
 | Gain at 100 kHz, 5 mismatch draws at tt | -0.314 | | -0.304 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array |
 | Gain at 200 kHz | -0.173 | -0.168 | -0.158 | dB | -0.5 to 0.5 | corner runs, edge, extracted array |
@@ -150,7 +155,9 @@ runs `make check`. The project also needs, already on the machine: the `signoff`
 ngspice 45 with d_cosim, Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD and Yosys with
 the OpenROAD flow scripts under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. `signoff`
 is the project's sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed
-off. While items stand in `signoff/pending` the run ends with `SIGNOFF OPEN`.
+off. A row of signoff's own (a key with a colon) left in `signoff/pending` makes the run end
+with `SIGNOFF OPEN`. The findings left there now are the project's own, from the crossings
+of the ranges outside the sign-off corners; `make check` prints them after the verdicts.
 
 While designing, run one bench at one corner:
 `signoff sim signoff/litaf.toml passband --corner tt` (or `make bench BENCH=stability CORNER=ss_cold`),
