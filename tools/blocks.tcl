@@ -37,21 +37,17 @@ proc blocks::run {name folder} {
     return [deck::run blocks_$name [deck::read_file [file join $root $body]] $figures $folder]
 }
 
-# Runs every deck of one draw; returns the figures in deck order and the seconds each took.
+# Runs every deck of one draw; returns their figures in deck order.
 proc blocks::draw {directory} {
     variable decks
     set figures {}
-    set seconds {}
     foreach name [dict keys $decks] {
-        set start [clock milliseconds]
-        set run [run $name $directory]
-        dict set seconds $name [expr {([clock milliseconds] - $start) / 1000.0}]
-        dict for {figure value} $run {
+        dict for {figure value} [run $name $directory] {
             if {[dict exists $figures $figure]} {
                 error "$figure printed by two decks"
             }
             dict set figures $figure $value
         }
     }
-    return [list $figures $seconds]
+    return $figures
 }

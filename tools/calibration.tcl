@@ -28,9 +28,6 @@ namespace eval calibration {
 proc calibration::parameters {array trim blocks seed} {
     variable draw_figures
     set result [model::parameters $array $trim $blocks]
-    foreach index {1 2 3 4} {
-        dict set result ota${index}_gain [dict get $blocks ota${index}_gain]
-    }
     foreach name $draw_figures {
         dict set result $name [dict get $blocks $name]
     }
@@ -40,21 +37,14 @@ proc calibration::parameters {array trim blocks seed} {
     return $result
 }
 
-# Compiles the model, the sequencer and the calibration top into folder, runs them with the
-# parameters, and returns their figures.
+# Runs the model, the sequencer and the calibration top in folder with the parameters, and
+# returns their figures.
 proc calibration::simulate {parameters folder} {
     variable root
     variable figures
-    set program [file join $folder calibrate.vvp]
-    exec iverilog -g2012 -I [file join $root model] -o $program [file join $root model litaf_model.sv] \
-        [file join $root rtl litaf_cal.sv] [file join $root model calibrate.sv] 2>@1
-    set status [catch {exec vvp -n $program {*}[model::plusargs $parameters] 2>@1} output]
-    set channel [open [file join $folder calibrate.log] w]
-    puts $channel $output
-    close $channel
-    if {$status || [regexp -line {^(ERROR|FATAL|WARNING)} $output]} {
-        error "the calibration run failed: [string trim $output]"
-    }
+    set sources [list [file join $root rtl litaf_cal.sv] [file join $root model calibrate.sv]]
+    set output [model::simulate calibrate $sources [model::plusargs $parameters] $folder \
+        "the calibration run"]
     return [deck::figures $output $figures]
 }
 
@@ -69,7 +59,7 @@ proc calibration::main {} {
         set seed $env(SIGNOFF_SEED)
     }
 
-    lassign [blocks::draw $folder] blocks seconds
+    set blocks [blocks::draw $folder]
     set parameters [parameters [model::array_parameters $netlist] \
         [model::trim_capacitance $netlist] $blocks $seed]
     puts "model parameters: [model::plusargs $parameters]"

@@ -58,7 +58,7 @@ proc deck::figures {text wanted} {
 proc deck::failures {text} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\M|simulation\(s\) aborted|\maborted\M|timestep too small|no such command|cannot open|transient op|singular matrix|can't find|cannot find|unknown (subckt|model|parameter|device)} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\M|\maborted\M|timestep too small|no such command|cannot open|transient op|singular matrix|can't find|cannot find|unknown (subckt|model|parameter|device)} $line]} {
             lappend found [string trim $line]
         }
     }

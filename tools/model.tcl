@@ -128,23 +128,36 @@ proc model::plusargs {parameters} {
     return $result
 }
 
-# Compiles the sweep into folder and runs it with the parameters; returns its figures. With
-# a curve path the sweep also writes its gain from DC to 2 MHz there.
+# Compiles the model with the other sources (its top among them) into folder as NAME.vvp,
+# runs it with the arguments and returns its output, which NAME.log keeps. A non-zero exit
+# or an error or warning line of the simulator fails, naming what ran.
+proc model::simulate {name sources arguments folder what} {
+    variable root
+    set program [file join $folder $name.vvp]
+    exec iverilog -g2012 -I [file join $root model] -o $program \
+        [file join $root model litaf_model.sv] {*}$sources 2>@1
+    set status [catch {exec vvp -n $program {*}$arguments 2>@1} output]
+    set channel [open [file join $folder $name.log] w]
+    puts $channel $output
+    close $channel
+    if {$status || [regexp -line {^(ERROR|FATAL|WARNING)} $output]} {
+        error "$what failed: [string trim $output]"
+    }
+    return $output
+}
+
+# Runs the sweep in folder with the parameters; returns its figures. With a curve path the
+# sweep also writes its gain from DC to 2 MHz there.
 proc model::sweep {parameters folder {curve ""}} {
     variable root
     variable sweep_figures
-    set program [file join $folder sweep.vvp]
-    exec iverilog -g2012 -I [file join $root model] -o $program [file join $root model litaf_model.sv] \
-        [file join $root model sweep.sv] 2>@1
     set arguments [plusargs $parameters]
     if {$curve ne ""} {
         file delete $curve
         lappend arguments +response=$curve
     }
-    set status [catch {exec vvp -n $program {*}$arguments 2>@1} output]
-    if {$status} {
-        error "the model sweep failed: [string trim $output]"
-    }
+    set output [simulate sweep [list [file join $root model sweep.sv]] $arguments $folder \
+        "the model sweep"]
     return [deck::figures $output $sweep_figures]
 }
 
