@@ -35,7 +35,7 @@ module calibrate;
     real held_before = 0.0;
     logic before_seen = 1'b0;
 
-    // the held output that the comparator decides on, each cycle before the search
+    // the held output that the comparator decides on in the last cycle of the wait
     always @(negedge ph1e)
         if (rst_n && !half && !done && !before_seen && edges == 255)
             begin

@@ -123,5 +123,12 @@ No bench reads it back.
 | Model bench at tt (extracted array, schematic OTAs) | 0.276 | 40.97 | -0.1675 |
 | `edge` bench at tt, transistors with the extracted array | | | -0.1680 |
 
+The first two rows are the sweep run alone (`vvp` on `model/sweep.sv`, 2026-12-22), with
+every stray at zero and a gain of 10^12, then with `p1` to `p4` at 53 fF, `ps1` to `ps4` at
+zero and a gain of 1000. The model-bench row is `signoff sim signoff/litaf.toml model
+--corner tt` and the edge row `signoff sim signoff/litaf.toml edge --corner tt`, both on
+2026-12-22 (the README's model and tone runs). The offset gains above (4.11, 1.32, 1.37)
+come from the parameters that model run printed.
+
 The `edge` bench runs the whole filter and then the same model at its corner, and prints the
 difference of the two gains at 200 kHz as `model_delta_db`.
