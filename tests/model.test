@@ -89,8 +89,17 @@ test model-4.3 {plusargs carry every parameter by name} {
 source [file join $root tools edge.tcl]
 
 test edge-1.1 {the model 0.01 dB above the transistors reads a 0.01 dB difference} {
-    edge::report -0.168 -0.158
+    edge::report gain_db -0.168 -0.158
 } {{gain_db = -0.168} {model_gain_db = -0.158000} {model_delta_db = 0.010000}}
 test edge-1.2 {the model 0.01 dB below reads the same positive difference} {
-    lindex [edge::report -0.158 -0.168] 2
+    lindex [edge::report gain_db -0.158 -0.168] 2
 } {model_delta_db = 0.010000}
+test edge-1.3 {an attenuation 0.35 dB apart reads 0.35 dB under its own name} {
+    edge::report atten_db 40.645 40.995
+} {{atten_db = 40.645} {model_atten_db = 40.995000} {model_delta_db = 0.350000}}
+test edge-1.4 {an unknown bench fails} -body {
+    edge::main {--bench passband}
+} -returnCodes error -match glob -result {no tone bench passband*}
+test edge-1.5 {a stray argument fails} -body {
+    edge::main {--deck benches/stop.sp}
+} -returnCodes error -match glob -result {usage:*}

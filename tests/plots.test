@@ -49,13 +49,13 @@ test plots-1.3 {a figure with a garbled value fails at its line} -body {
 } -returnCodes error -match glob -result {*edge/tt/command.log:1: gain_db is '-0.16x797', not a number}
 test plots-1.4 {a run without its figure fails} -body {
     plots::tone_points [case no_figure tone tt] tt
-} -returnCodes error -match glob -result {*stop/tt/post.log: no figure atten_db}
+} -returnCodes error -match glob -result {*stop/tt/command.log: no figure atten_db}
 test plots-1.5 {a missing run folder fails} -body {
     plots::tone_points [case no_edge tone tt] tt
 } -returnCodes error -match glob -result {no run folder *no_edge/tone/tt/spec/edge/tt}
 test plots-1.6 {a figure printed twice fails} -body {
     plots::tone_points [case twice tone tt] tt
-} -returnCodes error -match glob -result {*stop/tt/post.log:2: atten_db is printed twice}
+} -returnCodes error -match glob -result {*stop/tt/command.log:2: atten_db is printed twice}
 test plots-1.7 {a corner that was not run fails} -body {
     plots::tone_points [case known tone tt] ss_cold
 } -returnCodes error -match glob -result {no run folder *known/tone/tt/spec/passband/ss_cold}

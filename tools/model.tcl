@@ -34,7 +34,7 @@ namespace eval model {
         4 g4 w  {r4a l4a r4b l4b r4c l4c r4d l4d r4r l4r}
     }
 
-    variable sweep_figures {dc_gain_db gain_100k_db gain_200k_db ripple_db stop_min_db}
+    variable sweep_figures {dc_gain_db gain_100k_db gain_200k_db gain_600k_db ripple_db stop_min_db}
 }
 
 # Capacitance in fF from a net to every other net but those in skip.

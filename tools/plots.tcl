@@ -14,7 +14,7 @@ namespace eval plots {
     variable tones {
         passband post.log    gain_db  1 100e3
         edge     command.log gain_db  1 200e3
-        stop     post.log    atten_db -1 600e3
+        stop     command.log atten_db -1 600e3
     }
     variable colours {tt "#1f4e9c" ss_cold "#2a8a3a" ff_hot "#c0392b"}
     variable calibration_figures {offset_before_signed_mv offset_after_signed_mv cycles}
@@ -176,7 +176,7 @@ proc plots::response_script {runs data output} {
             append text "[expr {$frequency / 1e3}] $gain\n"
         }
         write_file [file join $data tone_$corner.txt] $text
-        lappend logs [file join [run_folder $folder stop $corner] post.log]
+        lappend logs [file join [run_folder $folder stop $corner] command.log]
     }
 
     set lines {}

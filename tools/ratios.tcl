@@ -28,6 +28,12 @@ namespace eval ratios {
     }
     # held still while the array works, so coupling to them moves no charge
     variable quiet {vss 0 gnd}
+
+    # unit instance name in the drawn cell of each ratio's input capacitor, where it differs
+    variable instances {a ca kb1 cb1 b2 cb2 k cs}
+
+    # linear gradient of unit capacitance, per um, in x and then in y (1 % per 100 um)
+    variable gradient 1e-4
 }
 
 proc ratios::number {text} {
@@ -188,10 +194,97 @@ proc ratios::errors {capacitances} {
     return $result
 }
 
+# Unit centres in um of the drawn array, from the `use` and `transform` lines of its Magic
+# cell: a dict from capacitor and side (ca p) to a list of {x y}. Dummies are left out.
+proc ratios::read_placement {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^magscale 1 2$} $text]} {
+        error "$path is not a Magic cell at half-lambda scale (magscale 1 2)"
+    }
+    # sky130A: a lambda of 10 nm, so one unit of a magscale 1 2 cell is 5 nm
+    set scale 0.005
+    set result [dict create]
+    set instance ""
+    foreach line [split $text \n] {
+        if {[regexp {^use \S+ +(\S+)$} $line -> instance]} continue
+        if {![string match "transform *" $line]} continue
+        if {$instance eq ""} {
+            error "transform without a use line in $path: $line"
+        }
+        if {![regexp {^transform( -?\d+){6}$} $line]} {
+            error "unreadable transform in $path: $line"
+        }
+        lassign [lrange $line 1 end] a b x d e y
+        if {[regexp {^x(\w+)([pn])_\d+_\d+$} $instance -> name side]} {
+            dict lappend result "$name $side" [list [expr {$x * $scale}] [expr {$y * $scale}]]
+        } elseif {![string match xdummy* $instance]} {
+            error "unit $instance in $path names no capacitor and side"
+        }
+        set instance ""
+    }
+    if {![dict size $result]} {
+        error "no unit in $path"
+    }
+    return $result
+}
+
+# Each ratio's error in percent under a linear gradient of unit capacitance, once along x
+# and once along y, the worse of the two and of both sides. A group whose centroid sits on
+# its reference's gives zero.
+proc ratios::gradient_errors {placement} {
+    variable ratios
+    variable instances
+    variable gradient
+    set result {}
+    foreach {name top bottom reference units reference_units} $ratios {
+        set instance $name
+        if {[dict exists $instances $name]} {
+            set instance [dict get $instances $name]
+        }
+        set worst 0.0
+        foreach side {p n} {
+            foreach capacitor [list $instance $reference] count [list $units $reference_units] {
+                if {![dict exists $placement "$capacitor $side"]} {
+                    error "no unit of $capacitor$side in the drawn array"
+                }
+                set found [llength [dict get $placement "$capacitor $side"]]
+                if {$found != $count} {
+                    error "$capacitor$side has $found units drawn, not $count"
+                }
+            }
+            foreach axis {0 1} {
+                set mean {}
+                foreach capacitor [list $instance $reference] {
+                    set sum 0.0
+                    set centres [dict get $placement "$capacitor $side"]
+                    foreach centre $centres {
+                        set sum [expr {$sum + 1 + $gradient * [lindex $centre $axis]}]
+                    }
+                    lappend mean [expr {$sum / [llength $centres]}]
+                }
+                set error [expr {abs([lindex $mean 0] / [lindex $mean 1] - 1) * 100}]
+                set worst [expr {max($worst, $error)}]
+            }
+        }
+        dict set result $name $worst
+    }
+    return $result
+}
+
 proc ratios::main {arguments} {
     global env
+    set placement ""
+    if {[lindex $arguments 0] eq "--placement"} {
+        if {[llength $arguments] < 2} {
+            error "--placement needs the drawn array's Magic cell"
+        }
+        set placement [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
     if {[llength $arguments] > 1} {
-        error "usage: ratios.tcl ?NETLIST? (default \$SIGNOFF_NETLIST)"
+        error "usage: ratios.tcl ?--placement MAG? ?NETLIST? (default \$SIGNOFF_NETLIST)"
     }
     if {[llength $arguments] == 1} {
         set path [lindex $arguments 0]
@@ -207,6 +300,15 @@ proc ratios::main {arguments} {
         set worst [expr {max($worst, $value)}]
     }
     puts [format "ratio_error_max_pct = %.4f" $worst]
+
+    if {$placement ne ""} {
+        set worst 0.0
+        dict for {name value} [gradient_errors [read_placement $placement]] {
+            puts [format "%s_gradient_pct = %.6f" $name $value]
+            set worst [expr {max($worst, $value)}]
+        }
+        puts [format "gradient_error_max_pct = %.6f" $worst]
+    }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

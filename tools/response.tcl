@@ -10,6 +10,29 @@ set rows {
     stop     atten_600k  "attenuation at 600 kHz" dB
 }
 
+# Cells that the configuration simulates from their extracted layout: each [[cell]] table
+# with a layout key.
+proc extracted_cells {config} {
+    set channel [open $config]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach block [lrange [split [string map [list {[[cell]]} \x01] $text] \x01] 1 end] {
+        set block [lindex [split [string map [list "\n\[" \x02] $block] \x02] 0]
+        if {[regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]
+                && [regexp -line {^layout\s*=\s*"[^"]+"} $block]} {
+            lappend result $name
+        }
+    }
+    return $result
+}
+
+set drawn [extracted_cells signoff/litaf.toml]
+set transistors "transistors, extracted [join $drawn {, }], other blocks schematic"
+if {![llength $drawn]} {
+    set transistors "transistors, schematic"
+}
+
 set status 0
 puts [format "%-26s %10s  %-4s %s" figure value unit view]
 foreach {bench row label unit} $rows {
@@ -30,6 +53,10 @@ foreach {bench row label unit} $rows {
         set status 1
         continue
     }
-    puts [format "%-26s %10.4g  %-4s %s" $label [lindex $found 2] $unit [lindex $found 4]]
+    set view $transistors
+    if {$row eq "model_agreement"} {
+        set view "model against $transistors"
+    }
+    puts [format "%-26s %10.4g  %-4s %s" $label [lindex $found 2] $unit $view]
 }
 exit $status

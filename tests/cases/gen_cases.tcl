@@ -200,6 +200,45 @@ array_netlist array_missing_group.spice "" {g3 0}
 raw array_no_units.spice "* no array here\n.subckt caparray a b\nR1 a b 1k\n.ends caparray\n"
 raw array_garbled.spice "* capacitor without a value\n.subckt caparray\nX1 g1p f1p sky130_fd_pr__cap_mim_m3_1 l=5 w=5\nC1 g1p\n.ends caparray\n"
 
+# Drawn array placements (Magic cells at magscale 1 2, 5 nm a unit): every unit of every
+# group at the origin but those moved, as {group side x_um y_um}, and two dummies
+proc array_placement {name moved {counts {}}} {
+    set groups {cf1 17 ca 5 cf2 11 cb1 3 cf3 16 cb2 4 cs 9 cf4 4 c4a 2 c4b 2 c4c 2 c4d 2 cf4r 4}
+    set text "magic\ntech sky130A\nmagscale 1 2\n"
+    foreach side {p n} {
+        foreach {group units} $groups {
+            if {[dict exists $counts $group]} {
+                set units [dict get $counts $group]
+            }
+            set x 0
+            set y 0
+            foreach {moved_group moved_side moved_x moved_y} $moved {
+                if {$moved_group eq $group && $moved_side eq $side} {
+                    set x [expr {round($moved_x / 0.005)}]
+                    set y [expr {round($moved_y / 0.005)}]
+                }
+            }
+            for {set unit 0} {$unit < $units} {incr unit} {
+                append text "use sky130_fd_pr__cap_mim_m3_1_CASE  x$group${side}_${unit}_0\n"
+                append text "timestamp 0\ntransform 1 0 $x 0 1 $y\nbox -686 -540 686 540\n"
+            }
+        }
+    }
+    append text "use sky130_fd_pr__cap_mim_m3_1_CASE  xdummy_0_0\ntimestamp 0\n"
+    append text "transform 1 0 400000 0 1 400000\nbox -686 -540 686 540\n<< end >>\n"
+    raw $name $text
+}
+
+# Ca p 100 um right of CF1 p: a reads 1.0 % (1 % per 100 um); Cb2 n 50 um below CF3 n:
+# b2 reads 0.5 %; CF4 p 100 um up: each summer ratio reads 0.990 %
+array_placement placement_known.mag {ca p 100 0 cb2 n 0 -50 cf4 p 0 100}
+# every group on one centroid
+array_placement placement_centred.mag {}
+# Cs drawn with 8 units a side
+array_placement placement_short_group.mag {} {cs 8}
+raw placement_garbled.mag "magic\ntech sky130A\nmagscale 1 2\nuse sky130_fd_pr__cap_mim_m3_1_CASE  xcap_0_0\ntimestamp 0\ntransform 1 0 x 0 1 0\n"
+raw placement_scale.mag "magic\ntech sky130A\nuse sky130_fd_pr__cap_mim_m3_1_CASE  xcap_0_0\ntimestamp 0\ntransform 1 0 0 0 1 0\n"
+
 # Power-up calibration records: one line a cycle from 3 cycles before the reset release
 proc powerup_record {name done_cycle code last_cycle {moved_at ""}} {
     set text "idx cycle w code half_on done_on\n"
