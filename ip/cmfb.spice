@@ -38,17 +38,4 @@ xsn_bm_r bm ph2 vcmr vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.18
 xsp_bm_r bm ph2b vcmr vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size, balances the n half
 xsn_bm_o bm ph1 cmc vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as in bank a
 xsp_bm_o bm ph1b cmc vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least size, balances the n half
-
-* wire load estimates, until drawn
-cw_outp outp vss 2f $ wire load estimate
-cw_cmc cmc vss 2f $ wire load estimate
-cw_outn outn vss 2f $ wire load estimate
-cw_ap ap vss 1f $ wire load estimate
-cw_am am vss 1f $ wire load estimate
-cw_an an vss 1f $ wire load estimate
-cw_vcmo vcmo vss 2f $ wire load estimate
-cw_vcmr vcmr vss 2f $ wire load estimate
-cw_bp bp vss 1f $ wire load estimate
-cw_bm bm vss 1f $ wire load estimate
-cw_bn bn vss 1f $ wire load estimate
 .ends cmfb
