@@ -55,7 +55,7 @@ proc tap_ring {diffusion contact x0 y0 x1 y1} {
 }
 
 # channel tracks, bottom up: the p and n nets of a pair share one, either side of the axis
-set tracks {vcmr vcmo out a b am bm cmc}
+set tracks {cmc vcmo out vcmr a am b bm}
 proc track_y {net} {
     global tracks
     set base [regsub {^(out|a|b)[pn]$} $net {\1}]
@@ -182,15 +182,15 @@ proc draw_cmfb {name cc cs} {
     rect nwell [expr {-$ring_x - 0.35}] [expr {$y0 - 0.35}] [expr {$ring_x + 0.35}] [expr {$y1 + 0.35}]
     port_label vdd m1 [expr {-$ring_x - 0.145}] [expr {$y1 - 0.145}] [expr {-$ring_x + 0.145}] [expr {$y1 + 0.145}]
 
-    # Capacitors in one row, from the axis out: Cc, Cs of bank a, Cs of bank b. The n side's
+    # Capacitors in one row, from the axis out: Cs of bank a, Cs of bank b, Cc. The n side's
     # are mirrored, so every bottom-plate strip of the generator faces the same way from the
     # axis. Each plate comes down on metal 4 to its track: the top plate from the middle of
     # its capacitor, the bottom plate from the generator's strip at the plate's edge.
     set edge [expr {$cap_gap / 2}]
     foreach {cell size p_top n_top bottom} [list \
-            $cc_cell $cc outp outn cmc \
             $cs_cell $cs ap an am \
-            $cs_cell $cs bp bn bm] {
+            $cs_cell $cs bp bn bm \
+            $cc_cell $cc outp outn cmc] {
         lassign $size w l
         set half_width [expr {$w / 2.0 + 0.93}]
         set origin_x [expr {$edge + $half_width}]
