@@ -3,6 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/litaf.toml
 ARRAY_CONFIG := signoff/caparray.toml
+AMPLIFIERS_CONFIG := signoff/amplifiers.toml
 TONE_BENCHES := passband edge stop
 MAKEFLAGS += --jobs=3
 
@@ -79,9 +80,11 @@ test:
 # the whole-filter benches simulate the extracted array, so the layout is drawn first
 define run_signoff
 @$(SIGNOFF) run $(ARRAY_CONFIG); array=$$?; \
+$(SIGNOFF) run $(AMPLIFIERS_CONFIG); amplifiers=$$?; \
 $(SIGNOFF) run $(CONFIG); status=$$?; \
 echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
-if [ $$array -ne 0 ]; then exit $$array; fi; exit $$status
+if [ $$array -ne 0 ]; then exit $$array; fi; \
+if [ $$amplifiers -ne 0 ]; then exit $$amplifiers; fi; exit $$status
 endef
 
 signoff: layout
