@@ -124,8 +124,8 @@ proc draw_cmfb {name cc cs} {
         dict set cells $type [magic::gencell_makecell sky130::$device \
             w $w l $l nf 1 guard 0 {*}$contacts]
     }
-    set cc_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}[list w [lindex $cc 0] l [lindex $cc 1]]]
-    set cs_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}[list w [lindex $cs 0] l [lindex $cs 1]]]
+    set cc_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w [lindex $cc 0] l [lindex $cc 1]]
+    set cs_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w [lindex $cs 0] l [lindex $cs 1]]
     load $name -quiet
 
     # net -> x of every strap or drop that meets its track
@@ -183,7 +183,7 @@ proc draw_cmfb {name cc cs} {
     port_label vdd m1 [expr {-$ring_x - 0.145}] [expr {$y1 - 0.145}] [expr {-$ring_x + 0.145}] [expr {$y1 + 0.145}]
 
     # Capacitors in one row, from the axis out: Cs of bank a, Cs of bank b, Cc. The n side's
-    # are mirrored, so every bottom-plate strip of the generator faces the same way from the
+    # are mirrored, so the generator's bottom-plate strip of every capacitor faces the
     # axis. Each plate comes down on metal 4 to its track: the top plate from the middle of
     # its capacitor, the bottom plate from the generator's strip at the plate's edge.
     set edge [expr {$cap_gap / 2}]
