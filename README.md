@@ -74,11 +74,17 @@ vcmo at the end of each phase.
 These are from `signoff run signoff/amplifiers.toml` on 2026-12-23 at 02:15 (`SIGNOFF PASS
 amplifiers`: DRC in Magic and KLayout, LVS, extraction and both rows) and, for the schematic,
 from `signoff sim signoff/amplifiers.toml cmfb --corner C --schematic` at 02:18. The stray
-capacitance on am and bm makes the drawn cells 1 to 2 mV worse. With both
-cells extracted in the whole filter, `signoff sim signoff/litaf.toml stability --corner tt`
-and `... startup --corner tt` (02:14) gave a worst common-mode phase margin of 89.9 deg and
-start-up within 9 cycles, against 89.9 deg and 8 cycles with the schematic cells in the
-table below. The four output common modes ended 8.3 to 11.5 mV below vcmo.
+capacitance on am and bm makes the drawn cells 1 to 2 mV worse. The whole filter was run again
+with both cells extracted, every other block as in the table below
+(`signoff sim signoff/litaf.toml stability --corner C` and `... startup --corner C`, between
+01:58 and 02:25):
+
+| Parameter | tt | ss_cold | ff_hot | Unit | Schematic cells: min, tt, max |
+|---|---|---|---|---|---|
+| Phase margin, common mode, worst of 8 loops | 89.9 | 88.5 | 90.1 | deg | 88.3, 89.9, 90.1 |
+| Phase margin, differential, worst of 8 loops | 76.1 | 80.7 | 72.7 | deg | 72.6, 76.0, 80.5 |
+| Start-up after the 10 us ramp, 20 mV band | 9 | 6 | 7 | cycles | 6, 8, 8 |
+| Output common modes less vcmo, end of the record | -11.5 to -8.3 | -9.8 to -7.3 | -7.7 to -2.5 | mV | |
 
 ![cmfb layout](doc/cmfb.png)
 
