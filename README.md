@@ -49,6 +49,45 @@ virtual-ground wire runs on metal 4 over a metal 3 vss plane, between vss lines.
 
 ![caparray layout](doc/caparray.png)
 
+The two CMFB cells are drawn the same way (`layout/cmfb.tcl` and `layout/cmfb_sum.tcl`, both on
+`layout/cmfb_cell.tcl`). Each transmission gate stands in a column, with its n half in a row
+inside a substrate-tap ring at the bottom and its p half in a row inside a well-tap ring above,
+and each row has its two clock buses inside its ring. The channel between the rows holds one
+metal 3 track a net, crossed by the gates' straps on metal 2. The six MIM capacitors sit in one
+row on top, from the axis out Cs of bank a, Cs of bank b and Cc, so the Cs bottom plates (am,
+bm) get the shortest wiring. Their stray capacitance enlarges the output common-mode error by
+its ratio to Cs (a 10 mV error with 10 % stray reads 11 mV), while stray on cmc leaves it
+unchanged. The n half (an, bn, outn) is the mirror image of the p half.
+`signoff/amplifiers.toml` checks both cells and their own bench, `benches/cmfb.sp`. There an
+`ota` and an `ota_sum` stage, each held only by its extracted CMFB clocked at 4 MHz through
+`clkdrv`, start with Cc about vcmr off its charge, and the output common mode is read against
+vcmo at the end of each phase.
+
+| Parameter | `cmfb` tt / ss_cold / ff_hot | `cmfb_sum` tt / ss_cold / ff_hot | Unit | Limit |
+|---|---|---|---|---|
+| Output common mode less vcmo, worst of cycles 51 to 60 | -11.7 / -9.0 / -13.1 | -11.0 / -8.4 / -13.0 | mV | at most 20 in magnitude |
+| Same, from the schematic | -10.0 / -7.9 / -10.7 | -10.1 / -7.8 / -12.1 | mV | |
+| Cycles until within 20 mV | 5 / 5 / 5 | 5 / 5 / 5 | cycles | |
+| Area | 939 | 1304 | um2 | |
+| Extracted wiring capacitance | 96.3 | 111.9 | fF | |
+
+These are from `signoff run signoff/amplifiers.toml` on 2026-12-23 at 02:15 (`SIGNOFF PASS
+amplifiers`: DRC in Magic and KLayout, LVS, extraction and both rows) and, for the schematic,
+from `signoff sim signoff/amplifiers.toml cmfb --corner C --schematic` at 02:18. The stray
+capacitance on am and bm makes the drawn cells 1 to 2 mV worse. The whole filter was run again
+with both cells extracted, every other block as in the table below
+(`signoff sim signoff/litaf.toml stability --corner C` and `... startup --corner C`, between
+01:58 and 02:25):
+
+| Parameter | tt | ss_cold | ff_hot | Unit | Schematic cells: min, tt, max |
+|---|---|---|---|---|---|
+| Phase margin, common mode, worst of 8 loops | 89.9 | 88.5 | 90.1 | deg | 88.3, 89.9, 90.1 |
+| Phase margin, differential, worst of 8 loops | 76.1 | 80.7 | 72.7 | deg | 72.6, 76.0, 80.5 |
+| Start-up after the 10 us ramp, 20 mV band | 9 | 6 | 7 | cycles | 6, 8, 8 |
+| Output common modes less vcmo, end of the record | -11.5 to -8.3 | -9.8 to -7.3 | -7.7 to -2.5 | mV | |
+
+![cmfb layout](doc/cmfb.png)
+
 ## Results
 
 Every whole-filter figure is from the transistor schematic with the coefficient array
@@ -171,7 +210,7 @@ after `make layout` has drawn the array into `build/layout`. Other targets:
 | `make powerup` | the recorded power-up calibration, outside CI (about 9 minutes) |
 | `make crossings` | the crossings of the ranges, outside CI (about half an hour on 8 cores) |
 | `make plots` | the model, the tone benches and 200 calibration draws at each corner into `build/plots`, then `doc/response.png` and `doc/calibration.png` (`make plots-draw` draws from runs already there) |
-| `make picture` | `doc/caparray.png` |
+| `make picture` | a picture of each drawn cell: `doc/caparray.png`, `doc/cmfb.png`, `doc/cmfb_sum.png` |
 
 ## Repository
 
@@ -182,10 +221,10 @@ after `make layout` has drawn the array into `build/layout`. Other targets:
 | `model/` | the real-number model of the filter, its sweep, its calibration top and a DC check bench |
 | `benches/` | plain ngspice decks: the whole-filter benches with their shared fixture, the block benches, the per-draw block decks (`blocks_*.sp`), the sequencer's testbench, the recorded power-up run, and `crossings/` |
 | `flow/` | the sequencer's flow configuration, constraints and script |
-| `layout/` | the Magic Tcl script that draws `caparray`, and the KLayout script of its picture |
+| `layout/` | the Magic Tcl scripts that draw `caparray`, `cmfb` and `cmfb_sum`, and the KLayout script of their pictures |
 | `tools/` | the measurements and bench drivers (tone fit, phase margin, start-up settling, noise estimate, array ratios, deck runner, model, calibration, sequencer, power-up record, plots), the crossings table and the netlist generators |
 | `tests/` | tcltest suites of the measurements, their input records in `cases/`, planted faults in `faults/` |
-| `signoff/` | the filter's configuration with its locked limits, the array's configuration, and the open items |
+| `signoff/` | the filter's configuration with its locked limits, the configurations of the array and of the drawn amplifier cells, and the open items |
 | `doc/` | the datasheet, the design review table, the model, sequencer and power-up notes, the crossings, the plots and one note per design failure in `failures/` |
 
 `ip/caparray.spice` and `benches/stability_network.inc` are generated by `tools/gen_caparray.tcl`
