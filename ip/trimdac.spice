@@ -271,7 +271,7 @@ xcn5_30 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
 xcn5_31 cn ln5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ unit
 * half step
 * One more unit a side, swung from vcmo to vtrh (vtrl on the n side) when half is high and
-* left at vcmo when it is low. Vcmo sits 21 ladder units from each tap, half the 42-unit swing
+* left at vcmo when it is low. Vcmo sits 22 ladder units from each tap, half the 44-unit swing
 * of a bit, so the unit adds exactly half a step with no new tap.
 xinvhn hb half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
 xinvhp hb half vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static input
