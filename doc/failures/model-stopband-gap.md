@@ -51,6 +51,8 @@ such term.
    at tt (gap 0.25 dB) and 41.139 dB at ss_cold, where the gap turns over. The charge balance
    of a transmission gate moves with the corner, so the balance alone does not hold the model
    to the transistors, and it was not taken into the IP.
+3. Right-plate switches of Ca, Cb2, Cs and CF4' at the small `tgate` size (half the channel
+   charge), extracted array, scratch netlist: 40.708 dB at tt, a gap of 0.28 dB. Not taken.
 
 ## Status
 Open. The `stop` bench prints `model_delta_db` at 600 kHz, and the project's row
