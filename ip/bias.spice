@@ -10,18 +10,18 @@ xrcn iref vcn vss sky130_fd_pr__res_high_po_0p35 l=10 $ carries no dc, isolates 
 * pmos reference, fed by an nmos copy
 xmn2 nd2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA copy of the reference
 xmn2c vcp vcn nd2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the reference cascode
-xrp vbp vcp vss sky130_fd_pr__res_high_po_0p35 l=26.2 $ about 27 k: the OTA top sources sit about 0.35 V below vdd, for gain; 0.4 V would cut the swing at ss_cold
+xrp vbp vcp vss sky130_fd_pr__res_high_po_0p35 l=28 $ about 29 k: the OTA top sources get about 0.33 V and their PMOS cascodes 0.32 V at the top of the swing at tt; l = 24 or 31 gave less gain at ff, 125 C, 1.62 V
 xmp1c vbp vcp pd1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vcp reference cascode
-xmp1 pd1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ vbp reference device
+xmp1 pd1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ vbp reference device, at the density of an OTA top source unit
 
 * CMFB reference: a quarter-scale half of ota whose sink is diode-connected, so vcmr is the
 * sink gate voltage that balances the top source against half the tail at this corner
-xmrt rt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the ota tail, 10 uA
+xmrt rt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tail unit, 10 uA: an eighth of the ota tail, so a quarter of one input device's current
 xmri rf vcmi rt vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ quarter of an input device, gate at the virtual ground level
-xmrp rf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ quarter of a top source, 11.9 uA
-xmrpc vcmr vcp rf vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ quarter of the PMOS cascode
-xmrnc vcmr vcn rs vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the NMOS cascode
-xmrs rs vcmr vss vss sky130_fd_pr__nfet_01v8 w=0.88 l=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ quarter of a sink, takes the 1.9 uA left over; 12 % narrow because the filter puts its outputs 0 (ss_cold) to +18 mV (ff_hot) above a full unit's level, and this centres them
+xmrp rf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ one top source unit, 11.9 uA: a quarter of one side of ota
+xmrpc vcmr vcp rf vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=1.25 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ quarter of one PMOS cascode
+xmrnc vcmr vcn rs vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one cascode unit, a quarter of one side
+xmrs rs vcmr vss vss sky130_fd_pr__nfet_01v8 w=0.88 l=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ quarter of one side's sinks, takes the 1.9 uA left over. Not a whole unit: with 1 um the filter's outputs sit 0 (ss_cold) to +18 mV (ff_hot) above vcmo, near the 20 mV band of the start-up bench, and 12 % less width centres them
 
 * gate line decoupling
 xcbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF against OTA kickback

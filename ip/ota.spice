@@ -15,16 +15,16 @@ xmt_7 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 xmt_8 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
 xmi1 f1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ input pair 40 uA each; lvt so the tail keeps > 0.2 V at ss_cold (vcmi = 0.9 V); W = 32 for gm/Id near 17, L = 1 for output resistance at the fold node
 xmi2 f2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ input pair 40 uA each; lvt so the tail keeps > 0.2 V at ss_cold (vcmi = 0.9 V); W = 32 for gm/Id near 17, L = 1 for output resistance at the fold node
-xmp1_1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ top source 47.5 uA, 4 units of the bias replica's top source
-xmp1_2 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp1_3 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp1_4 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp2_1 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp2_2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp2_3 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp2_4 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmpc1 outn vcp f1 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ PMOS cascode 7.5 uA (top source less the input device); L = 1 and a quarter of the vcp density lower the fold node, so the top source keeps about 0.35 V
-xmpc2 outp vcp f2 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ PMOS cascode 7.5 uA (top source less the input device); L = 1 and a quarter of the vcp density lower the fold node, so the top source keeps about 0.35 V
+xmp1_1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ top source 47.5 uA, 4 units of the bias replica's top source; L = 2 for output resistance at the fold node, W/L = 19 for a saturation voltage near 0.16 V (0.21 V at ff, 125 C), so it keeps out of triode with the cascode at the top of the swing
+xmp1_2 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp1_3 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp1_4 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp2_1 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp2_2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp2_3 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp2_4 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmpc1 outn vcp f1 vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1.25 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ PMOS cascode 7.5 uA (top source less the input device), deep in weak inversion; L = 1.25 for gain, where L = 1.5 costs OTA1 6 deg of phase margin to gate capacitance at the fold node
+xmpc2 outp vcp f2 vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1.25 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ PMOS cascode 7.5 uA (top source less the input device), deep in weak inversion; L = 1.25 for gain, where L = 1.5 costs OTA1 6 deg of phase margin to gate capacitance at the fold node
 xmnc1_1 outn vcn s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS cascode 7.5 uA, 4 units of the bias replica's cascode
 xmnc1_2 outn vcn s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xmnc1_3 outn vcn s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
@@ -41,8 +41,8 @@ xms2_1 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 xms2_2 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xms2_3 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xms2_4 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
-xcl1 outp vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ about 740 fF load per output: holds the OTA1 loop (feedback factor 0.9) near 58 MHz for 65 deg at ff_hot
-xcl2 outn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ about 740 fF load per output: holds the OTA1 loop (feedback factor 0.9) near 58 MHz for 65 deg at ff_hot
+xcl1 outp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 990 fF load per output: holds the OTA1 loop (feedback factor 0.9) near 36 MHz for 65 deg at ff_hot, against the fold-node capacitance of the longer PMOS side
+xcl2 outn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 990 fF load per output: holds the OTA1 loop (feedback factor 0.9) near 36 MHz for 65 deg at ff_hot, against the fold-node capacitance of the longer PMOS side
 * wire load estimates, until drawn
 cw_tail tail vss 1f $ wire load estimate
 cw_vbn vbn vss 2f $ wire load estimate

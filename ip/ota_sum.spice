@@ -23,24 +23,24 @@ xmt_15 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xmt_16 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
 xmi1 f1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ input pair 80 uA each, lvt for tail headroom at ss_cold; W*L = 64 um2, input C about 0.3 pF. The whole cell measures 1.5 mV input offset sigma at tt, over its 1 mV budget
 xmi2 f2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ input pair 80 uA each, lvt for tail headroom at ss_cold; W*L = 64 um2, input C about 0.3 pF. The whole cell measures 1.5 mV input offset sigma at tt, over its 1 mV budget
-xmp1_1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ top source 95 uA, 8 units of the bias replica's top source
-xmp1_2 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp1_3 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp1_4 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp1_5 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp1_6 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp1_7 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp1_8 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp2_1 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp2_2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp2_3 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp2_4 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp2_5 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp2_6 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp2_7 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmp2_8 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.5 l=1 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ as above
-xmpc1 outn vcp f1 vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ PMOS cascode 15 uA (top source less the input device); L = 1 and a quarter of the vcp density lower the fold node, so the top source keeps about 0.35 V
-xmpc2 outp vcp f2 vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ PMOS cascode 15 uA (top source less the input device); L = 1 and a quarter of the vcp density lower the fold node, so the top source keeps about 0.35 V
+xmp1_1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ top source 95 uA, 8 units of the bias replica's top source; L = 2 for output resistance at the fold node, W/L = 19 for a saturation voltage near 0.16 V (0.21 V at ff, 125 C), so it keeps out of triode with the cascode at the top of the swing
+xmp1_2 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp1_3 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp1_4 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp1_5 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp1_6 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp1_7 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp1_8 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp2_1 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp2_2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp2_3 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp2_4 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp2_5 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp2_6 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp2_7 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmp2_8 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
+xmpc1 outn vcp f1 vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1.25 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ PMOS cascode 15 uA (top source less the input device), deep in weak inversion; L = 1.25 for gain, where L = 1.5 costs OTA1 6 deg of phase margin to gate capacitance at the fold node
+xmpc2 outp vcp f2 vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1.25 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ PMOS cascode 15 uA (top source less the input device), deep in weak inversion; L = 1.25 for gain, where L = 1.5 costs OTA1 6 deg of phase margin to gate capacitance at the fold node
 xmnc1_1 outn vcn s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS cascode 15 uA, 8 units of the bias replica's cascode
 xmnc1_2 outn vcn s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xmnc1_3 outn vcn s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above

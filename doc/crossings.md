@@ -29,12 +29,11 @@ ff_hot_lv). Away from ff_hot_lv the least OTA gain over +-0.26 V a side stayed a
 gain at or above 24.2.
 
 ## What broke, and is listed
-- **OTA gain at ff_hot_lv.** Fast transistors at 125 C on a 1.62 V supply give both OTA cells
-  a least gain of 56.5 to 57.7 dB over +-0.26 V a side (46 to 47 dB at +-0.35 V), under the
-  plan's 60 dB floor. The likeliest cause, not yet checked node by node, is the PMOS side
-  leaving saturation at the top of the swing on the low supply, as it does at ss_cold. The whole filter
-  there still gives -0.327 dB at 100 kHz and -71.6 dB of THD, inside its rows. Listed as
-  `crossing_ota_gain`; the mend is the longer PMOS side of `doc/failures/ota-gain-below-aim.md`.
+- **OTA gain at ff_hot_lv (mended).** Fast transistors at 125 C on a 1.62 V supply gave both
+  OTA cells a least gain of 56.5 to 57.7 dB over +-0.26 V a side, under the plan's 60 dB
+  floor, because the PMOS cascode left saturation at the top of the swing. The longer PMOS side
+  of `doc/failures/ota-gain-below-aim.md` gives 63.0 dB there now (schematic, no mismatch);
+  `doc/crossings_figures.md` still holds the run before the change.
 - **Comparator at tt_r_low_c_high.** One pair of 64 decided wrong at half a trim step
   (0.75 mV), although no pair's offset exceeded 0.31 mV there. The cause is not found; the
   likeliest is the first decisions after the operating point, as in
