@@ -51,17 +51,22 @@ build/crossings/%.filter.log: layout FORCE
 	@mkdir -p build/crossings
 	-$(SIGNOFF) sim $(CROSSINGS_CONFIG) startup passband --corner $* --samples 0 -j 1 --out build/crossings/$*.filter > $@ 2>&1
 
-# the capacitor array, drawn by the kit's Magic generator and our script into build/layout
+# the drawn cells, by the kit's Magic generators and our scripts, into build/layout
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := caparray ota ota_sum
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/caparray.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/caparray.tcl < /dev/null > build/layout.log 2>&1 \
-		|| { tail -20 build/layout.log; exit 1; }
-	@test -s build/layout/caparray.gds
+	@for cell in $(DRAWN); do \
+		rm -f build/layout/$$cell.gds; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 \
+			|| { tail -20 build/layout/$$cell.log; exit 1; }; \
+		test -s build/layout/$$cell.gds || exit 1; \
+	done
 
 picture: layout
-	klayout -zz -r layout/picture.py -rd input=build/layout/caparray.gds -rd output=doc/caparray.png
+	@for cell in $(DRAWN); do \
+		klayout -zz -r layout/picture.py -rd input=build/layout/$$cell.gds -rd output=doc/$$cell.png || exit 1; \
+	done
 
 generated:
 	tclsh tools/gen_caparray.tcl

@@ -43,19 +43,4 @@ xms2_3 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 xms2_4 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xcl1 outp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 990 fF load per output: holds the OTA1 loop (feedback factor 0.9) near 36 MHz for 65 deg at ff_hot, against the fold-node capacitance of the longer PMOS side
 xcl2 outn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 990 fF load per output: holds the OTA1 loop (feedback factor 0.9) near 36 MHz for 65 deg at ff_hot, against the fold-node capacitance of the longer PMOS side
-* wire load estimates, until drawn
-cw_tail tail vss 1f $ wire load estimate
-cw_vbn vbn vss 2f $ wire load estimate
-cw_f1 f1 vss 1f $ wire load estimate
-cw_inp inp vss 2f $ wire load estimate
-cw_f2 f2 vss 1f $ wire load estimate
-cw_inn inn vss 2f $ wire load estimate
-cw_vbp vbp vss 2f $ wire load estimate
-cw_outn outn vss 2f $ wire load estimate
-cw_vcp vcp vss 2f $ wire load estimate
-cw_outp outp vss 2f $ wire load estimate
-cw_vcn vcn vss 2f $ wire load estimate
-cw_s1 s1 vss 1f $ wire load estimate
-cw_s2 s2 vss 1f $ wire load estimate
-cw_cmc cmc vss 2f $ wire load estimate
 .ends ota

@@ -73,19 +73,4 @@ xms2_5 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 xms2_6 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xms2_7 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xms2_8 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
-* wire load estimates, until drawn
-cw_tail tail vss 1f $ wire load estimate
-cw_vbn vbn vss 2f $ wire load estimate
-cw_f1 f1 vss 1f $ wire load estimate
-cw_inp inp vss 2f $ wire load estimate
-cw_f2 f2 vss 1f $ wire load estimate
-cw_inn inn vss 2f $ wire load estimate
-cw_vbp vbp vss 2f $ wire load estimate
-cw_outn outn vss 2f $ wire load estimate
-cw_vcp vcp vss 2f $ wire load estimate
-cw_outp outp vss 2f $ wire load estimate
-cw_vcn vcn vss 2f $ wire load estimate
-cw_s1 s1 vss 1f $ wire load estimate
-cw_s2 s2 vss 1f $ wire load estimate
-cw_cmc cmc vss 2f $ wire load estimate
 .ends ota_sum
