@@ -263,29 +263,30 @@ foreach row $rows {
     # tap ring on diffusion and local interconnect, tied to the rail at both sides
     set tap [expr {$rail eq "vss" ? "psd" : "nsd"}]
     set contact [expr {$rail eq "vss" ? "psc" : "nsc"}]
-    set inner [expr {$half_width + $ring_margin}]
+    set inner [expr {$count * $pitch / 2.0 + $ring_margin}]
+    set outer [expr {$inner + $ring_width}]
     set y0 [expr {$origin_y + $ring_low - $ring_width}]
     set y1 [expr {$origin_y + $ring_high + $ring_width}]
     foreach layer [list $tap li] {
-        rect $layer -$ring_outer $y0 $ring_outer [expr {$y0 + $ring_width}]
-        rect $layer -$ring_outer [expr {$y1 - $ring_width}] $ring_outer $y1
-        rect $layer -$ring_outer $y0 -$inner $y1
-        rect $layer $inner $y0 $ring_outer $y1
+        rect $layer -$outer $y0 $outer [expr {$y0 + $ring_width}]
+        rect $layer -$outer [expr {$y1 - $ring_width}] $outer $y1
+        rect $layer -$outer $y0 -$inner $y1
+        rect $layer $inner $y0 $outer $y1
     }
     set mid [expr {$ring_width / 2.0}]
-    for {set cx [expr {-$ring_outer + 0.6}]} {$cx < $ring_outer - 0.5} {set cx [expr {$cx + 1.5}]} {
+    for {set cx [expr {-$outer + 0.6}]} {$cx < $outer - 0.5} {set cx [expr {$cx + 1.5}]} {
         foreach cy [list [expr {$y0 + $mid}] [expr {$y1 - $mid}]] {
             rect $contact [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
         }
     }
     for {set cy [expr {$y0 + 1.5}]} {$cy < $y1 - 1.0} {set cy [expr {$cy + 1.5}]} {
-        foreach cx [list [expr {-$ring_outer + $mid}] [expr {$ring_outer - $mid}]] {
+        foreach cx [list [expr {-$outer + $mid}] [expr {$outer - $mid}]] {
             rect $contact [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
         }
     }
     set cy [expr {$origin_y + ($bottom + $top) / 2.0}]
     foreach s {1 2} {
-        set cx [expr {$s == 1 ? -$ring_outer + $mid : $ring_outer - $mid}]
+        set cx [expr {$s == 1 ? -$outer + $mid : $outer - $mid}]
         rect mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
         rect m1 [expr {$cx - 0.23}] [expr {$cy - 0.23}] [expr {$cx + 0.23}] [expr {$cy + 0.23}]
         via1 $cx $cy
