@@ -333,8 +333,15 @@ if {$cell eq "ota"} {
     }
 }
 
-# trunks on metal 3, each port labelled on its trunk
+# trunks on metal 3, each port labelled on its trunk; a port that no finger reaches still
+# gets a short one, so the cell keeps every pin
 set ports {inp inn outp outn cmc vbn vbp vcn vcp vdd vss}
+foreach net $ports {
+    set s [expr {max([side_of $net], 1)}]
+    if {![dict exists $spans $net@$s]} {
+        note $net@$s 0.0
+    }
+}
 foreach key [dict keys $spans] {
     lassign [split $key @] net s
     set ys [dict get $spans $key]
