@@ -41,6 +41,6 @@ xms2_1 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 xms2_2 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xms2_3 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xms2_4 s2 cmc vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
-xcl1 outp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 990 fF load per output: holds the OTA1 loop (feedback factor 0.9) near 36 MHz for 65 deg at ff_hot, against the fold-node capacitance of the longer PMOS side
-xcl2 outn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 990 fF load per output: holds the OTA1 loop (feedback factor 0.9) near 36 MHz for 65 deg at ff_hot, against the fold-node capacitance of the longer PMOS side
+xcl1 outp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ about 1.27 pF load per output: holds the OTA1 loop (feedback factor 0.9) near 28 MHz for 65 deg at ff_hot, against the fold-node capacitance of the longer PMOS side and about 90 fF of its drawn wiring
+xcl2 outn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ about 1.27 pF load per output: holds the OTA1 loop (feedback factor 0.9) near 28 MHz for 65 deg at ff_hot, against the fold-node capacitance of the longer PMOS side and about 90 fF of its drawn wiring
 .ends ota

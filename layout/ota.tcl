@@ -37,18 +37,18 @@ set rows [list \
     [list sinks nfet_01v8 1 1 [repeat SRSRSRSR $scale] vss] \
     [list ncas nfet_01v8 1 0.5 [repeat CDCDCDCD $scale] vss] \
     [list tail nfet_01v8 4 1 [repeat TTTTTTTT $scale] vss] \
-    [list input_a nfet_01v8_lvt 4 1 [repeat ABABABAB $scale] vss] \
-    [list input_b nfet_01v8_lvt 4 1 [repeat BABABABA $scale] vss] \
-    [list pcas pfet_01v8_lvt 7 1.25 [repeat KJKJKJKJKJKJKJKJ $scale] vdd] \
-    [list top_a pfet_01v8_lvt 9.5 2 [repeat PQPQPQPQPQPQPQPQ $scale] vdd] \
-    [list top_b pfet_01v8_lvt 9.5 2 [repeat QPQPQPQPQPQPQPQP $scale] vdd] \
+    [list input_a nfet_01v8_lvt 8 1 [repeat ABAB $scale] vss] \
+    [list input_b nfet_01v8_lvt 8 1 [repeat BABA $scale] vss] \
+    [list pcas pfet_01v8_lvt 14 1.25 [repeat KJKJKJKJ $scale] vdd] \
+    [list top_a pfet_01v8_lvt 19 2 [repeat PQPQPQPQ $scale] vdd] \
+    [list top_b pfet_01v8_lvt 19 2 [repeat QPQPQPQP $scale] vdd] \
 ]
 
 # trunk order from the core outwards, the same on both sides
-set trunk_order {s out f in tail cmc vcn vbn vcp vbp vdd vss}
+set trunk_order {f out s in tail cmc vcn vbn vcp vbp vdd vss}
 
 set finger_gap 0.6
-set track_pitch 0.7
+set track_pitch 1.0
 set trunk_pitch 1.0
 set ring_margin 0.6
 set ring_width 0.6
@@ -314,22 +314,24 @@ if {$cell eq "ota"} {
     rect m3 [expr {$vss_left - 0.2}] $strap_y [expr {$vss_right + 0.2}] [expr {$strap_y + 1.0}]
     note vss@1 [expr {$strap_y + 0.5}]
     note vss@2 [expr {$strap_y + 0.5}]
-    set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
+    set cap_size 25
+    set half [expr {$cap_size / 2.0}]
+    set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_size l $cap_size]
     load $cell -quiet
-    set cap_y [expr {$strap_y + 0.2 + 11.2}]
+    set cap_y [expr {$strap_y + 0.2 + $half + 0.2}]
     foreach {net s} {outn 1 outp 2} {
-        set cx [expr {$s == 1 ? -13.5 : 13.5}]
+        set cx [expr {($s == 1 ? -1 : 1) * ($half + 2.0)}]
         box [um $cx] [um $cap_y] [um $cx] [um $cap_y]
         getcell $cap_cell child 0 0
         identify cap_$net
         # top plate down over the strap to the output trunk
         set tx [trunk_x $net $s]
-        set via_y [expr {$strap_y - 1.2}]
+        set via_y [expr {$strap_y - 2.0}]
         set px [expr {$s == 1 ? $cx - 5.0 : $cx + 5.0}]
         via3 $tx $via_y
         note $net@$s $via_y
         rect m4 [expr {min($tx, $px) - 0.3}] [expr {$via_y - 0.3}] [expr {max($tx, $px) + 0.3}] [expr {$via_y + 0.3}]
-        rect m4 [expr {$px - 0.3}] [expr {$via_y - 0.3}] [expr {$px + 0.3}] [expr {$cap_y - 10.0}]
+        rect m4 [expr {$px - 0.3}] [expr {$via_y - 0.3}] [expr {$px + 0.3}] [expr {$cap_y - $half + 1.0}]
     }
 }
 
