@@ -110,8 +110,8 @@ corner. Min and max are over the three sign-off corners: tt (1.8 V, 27 C), ss_co
 | Sequencer bench: failures, unknown outputs after reset | | 0, 0 | | | 0 | sequencer run, RTL in Icarus |
 | Sequencer flow: violations, setup and hold slack | | 0, 46.3, 0.233 | | -, ns, ns | 0, at least 0 | flow run, sky130hd, slow and fast with 5 % derate |
 | Worst coefficient ratio error | | 0.037 | | % | at most 0.2 | `signoff run signoff/caparray.toml`, extracted |
-| OTA DC gain over +-0.26 V a side, `ota` | 68.6 | 70.1 | 70.1 | dB | at least 60 | ota runs of 2026-12-23, ota, schematic (`doc/failures/ota-gain-below-aim.md`) |
-| OTA DC gain over +-0.26 V a side, `ota_sum` | 68.6 | 70.1 | 70.1 | dB | at least 60 | ota runs of 2026-12-23, ota, schematic |
+| OTA DC gain over +-0.26 V a side, `ota` | 68.6 | 70.2 | 70.2 | dB | at least 60 | ota runs of 2026-12-23, ota, extracted OTA (`doc/failures/ota-gain-below-aim.md`) |
+| OTA DC gain over +-0.26 V a side, `ota_sum` | 68.6 | 70.2 | 70.2 | dB | at least 60 | ota runs of 2026-12-23, ota, extracted OTA |
 | OTA input offset, `ota` / `ota_sum`, sigma | 1.92 / 1.55 | 2.0 / 1.6 | 2.16 / 1.73 | mV | | corner runs, ota, schematic |
 | Comparator input offset, sigma of 32 pairs | 0.12 | 0.12 | 0.21 | mV | at most 0.3 (plan) | corner runs, comparator, schematic |
 | Comparator wrong decisions at +-0.75 mV | 0 | 0 | 0 | of 64 | 0 | corner runs, comparator, schematic |

@@ -15,4 +15,5 @@ side still had 35 Mohm.
 The longer and wider top sources and the longer PMOS cascode of `ota-gain-below-aim.md`. The
 least gain over +-0.26 V a side at ff_hot_lv is now 63.0 dB for both cells
 (`signoff sim benches/crossings/crossings.toml ota --corner ff_hot_lv`, schematic, no
-mismatch). At +-0.35 V a side it is 54.6 dB, against 46 to 47 dB before.
+mismatch), and the same with both cells drawn and extracted. At +-0.35 V a side it is
+54.6 dB, against 46 to 47 dB before.

@@ -83,3 +83,17 @@ With the taken sizes the full benches gave, on the schematic with the extracted 
 
 The ff_hot_lv column is from `benches/crossings/crossings.toml`. THD at tt went from -84.0 to
 -79.0 dB, still far inside its -60 dB row.
+
+Once drawn, the OTAs needed 25 um load capacitors (`ota-phase-margin-drawn.md`). With both
+OTAs and the array extracted, the same benches gave (2026-12-23, about 02:20 to 02:45):
+
+| Figure | tt | ss_cold | ff_hot | ff_hot_lv |
+|---|---|---|---|---|
+| `ota` and `ota_sum` least gain over +-0.26 V a side (dB) | 70.2 | 69.6 | 68.6 | 63.0 |
+| Gain at +-0.35 V a side (dB) | 67.9 | 64.3 | 67.3 | 54.6 |
+| Differential phase margin, worst loop (deg) | 67.6 | 72.9 | 65.3 | |
+| Common-mode phase margin, worst loop (deg) | 89.5 | 87.4 | 89.8 | |
+| Supply power (mW) | 0.946 | 0.840 | 1.088 | |
+| Gain at 100 kHz (dB) | -0.298 | -0.293 | -0.302 | |
+| THD at 100 kHz (dB) | -82.6 | -77.1 | -74.7 | |
+| Start-up (cycles) | 9 | 8 | 6 | |
