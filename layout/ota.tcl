@@ -30,18 +30,15 @@ set side_one {inp f1 outn s1}
 set side_two {inn f2 outp s2}
 
 # rows, bottom up: device, finger w and l, pattern repeated scale times, rail
-proc repeat {text count} {
-    return [string repeat $text $count]
-}
 set rows [list \
-    [list sinks nfet_01v8 1 1 [repeat SRSRSRSR $scale] vss] \
-    [list ncas nfet_01v8 1 0.5 [repeat CDCDCDCD $scale] vss] \
-    [list tail nfet_01v8 4 1 [repeat TTTTTTTT $scale] vss] \
-    [list input_a nfet_01v8_lvt 8 1 [repeat ABAB $scale] vss] \
-    [list input_b nfet_01v8_lvt 8 1 [repeat BABA $scale] vss] \
-    [list pcas pfet_01v8_lvt 14 1.25 [repeat KJKJKJKJ $scale] vdd] \
-    [list top_a pfet_01v8_lvt 19 2 [repeat PQPQPQPQ $scale] vdd] \
-    [list top_b pfet_01v8_lvt 19 2 [repeat QPQPQPQP $scale] vdd] \
+    [list sinks nfet_01v8 1 1 [string repeat SRSRSRSR $scale] vss] \
+    [list ncas nfet_01v8 1 0.5 [string repeat CDCDCDCD $scale] vss] \
+    [list tail nfet_01v8 4 1 [string repeat TTTTTTTT $scale] vss] \
+    [list input_a nfet_01v8_lvt 8 1 [string repeat ABAB $scale] vss] \
+    [list input_b nfet_01v8_lvt 8 1 [string repeat BABA $scale] vss] \
+    [list pcas pfet_01v8_lvt 14 1.25 [string repeat KJKJKJKJ $scale] vdd] \
+    [list top_a pfet_01v8_lvt 19 2 [string repeat PQPQPQPQ $scale] vdd] \
+    [list top_b pfet_01v8_lvt 19 2 [string repeat QPQPQPQP $scale] vdd] \
 ]
 
 # trunk order from the core outwards, the same on both sides
@@ -233,7 +230,7 @@ foreach row $rows {
         foreach {index dx} [list 0 -$strip 2 $strip] {
             set net [lindex $nets $index]
             set slot [lsearch $below $net]
-            if {$net eq $rail && $k >= $count / 2} { set slot [lsearch -all $below $net]; set slot [lindex $slot end] }
+            if {$net eq $rail && $k >= $count / 2} { set slot [lindex [lsearch -all $below $net] end] }
             set ty [lindex $below_y $slot]
             set sx [expr {$x + $dx}]
             rect m1 [expr {$sx - 0.115}] [expr {$origin_y + $bottom + 0.2}] [expr {$sx + 0.115}] $ty
