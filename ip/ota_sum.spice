@@ -21,8 +21,8 @@ xmt_13 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xmt_14 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
 xmt_15 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
 xmt_16 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as above
-xmi1 f1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ input pair 80 uA each, lvt for tail headroom at ss_cold; W*L = 64 um2, input C about 0.3 pF. The whole cell measures 1.5 mV input offset sigma at tt, over its 1 mV budget
-xmi2 f2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ input pair 80 uA each, lvt for tail headroom at ss_cold; W*L = 64 um2, input C about 0.3 pF. The whole cell measures 1.5 mV input offset sigma at tt, over its 1 mV budget
+xmi1 f1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ input pair 80 uA each, lvt for tail headroom at ss_cold; W*L = 64 um2, input C about 0.3 pF. The drawn cell measures 1.2 to 1.35 mV input offset sigma at tt (two draws of 12 copies), over its 1 mV budget
+xmi2 f2 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ input pair 80 uA each, lvt for tail headroom at ss_cold; W*L = 64 um2, input C about 0.3 pF. The drawn cell measures 1.2 to 1.35 mV input offset sigma at tt (two draws of 12 copies), over its 1 mV budget
 xmp1_1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ top source 95 uA, 8 units of the bias replica's top source; L = 2 for output resistance at the fold node, W/L = 19 for a saturation voltage near 0.16 V (0.21 V at ff, 125 C), so it keeps out of triode with the cascode at the top of the swing
 xmp1_2 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
 xmp1_3 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
