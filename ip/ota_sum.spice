@@ -39,8 +39,8 @@ xmp2_5 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=
 xmp2_6 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
 xmp2_7 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
 xmp2_8 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ as above
-xmpc1 outn vcp f1 vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1.25 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ PMOS cascode 15 uA (top source less the input device), deep in weak inversion; L = 1.25 for gain, where L = 1.5 costs OTA1 6 deg of phase margin to gate capacitance at the fold node
-xmpc2 outp vcp f2 vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1.25 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ PMOS cascode 15 uA (top source less the input device), deep in weak inversion; L = 1.25 for gain, where L = 1.5 costs OTA1 6 deg of phase margin to gate capacitance at the fold node
+xmpc1 outn vcp f1 vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1.25 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ PMOS cascode 15 uA (top source less the input device), deep in weak inversion; L = 1.25 for gain, where L = 1.5 costs OTA4 another 2 deg of phase margin to gate capacitance at the fold node
+xmpc2 outp vcp f2 vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=1.25 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ PMOS cascode 15 uA (top source less the input device), deep in weak inversion; L = 1.25 for gain, where L = 1.5 costs OTA4 another 2 deg of phase margin to gate capacitance at the fold node
 xmnc1_1 outn vcn s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS cascode 15 uA, 8 units of the bias replica's cascode
 xmnc1_2 outn vcn s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
 xmnc1_3 outn vcn s1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
