@@ -52,11 +52,12 @@ schematic. The crossings of the ranges are in ``doc/crossings.md``.
      - At least 60 dB over the whole +-0.26 V swing per side at every corner, 70 dB aimed at
        typical.
      - ``ota`` bench with the real ``bias`` and a bench-only DC path on the CMFB node,
-       schematic, corner runs: least gain over the swing of ``ota`` 65.2 to 65.9 dB at tt, 64.4 to 65.1 at ss_cold and 64.5 to 65.4 at ff_hot, and of ``ota_sum`` 65.2 to 65.7, 64.4 to 64.9 and 64.4 to 65.0 dB (two draws each). The 70 dB aim is missed by
-       5 dB (``doc/failures/ota-gain-below-aim.md``), and at the ff_hot_lv crossing (1.62 V,
-       125 C) the least gain is 56.5 to 57.7 dB, listed in ``signoff/pending``
-       (``doc/crossings.md``). THD of a 1 Vpp 100 kHz tone: -84.0 dB
-       at tt, -79.2 at ss_cold, -84.2 at ff_hot (``passband``, extracted array).
+       both OTAs drawn and extracted, ota runs of 2026-12-23 (no mismatch): least gain over
+       the swing of both cells 70.2 dB at tt, 69.6 at ss_cold and 68.6 at ff_hot, and 63.0 dB
+       at the ff_hot_lv crossing (1.62 V, 125 C) (``doc/failures/ota-gain-below-aim.md``,
+       ``doc/failures/ota-gain-at-fast-hot-low-supply.md``). THD of a 1 Vpp 100 kHz tone with
+       the OTAs and the array extracted: -82.6 dB at tt, -77.1 at ss_cold, -74.7 at ff_hot
+       (``passband``).
    * - R4
      - The AC operating point of a switched-capacitor loop does not exist as drawn, so a
        margin printed from it can be that of an amplifier that is off.

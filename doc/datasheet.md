@@ -110,7 +110,7 @@ Runs:
 | Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.63 | mV | 1.5 at 1.8 V | corner runs, trim, extracted array |
 | Trim range | +-42.7 | +-47.0 | +-51.7 | mV | +-47 at 1.8 V | corner runs, trim, extracted array |
 | Comparator input offset, sigma | 0.12 | 0.12 | 0.21 | mV | at most 0.3 (plan) | corner runs, comparator, schematic |
-| OTA DC gain over +-0.26 V a side | 64.4 | 65.2 | 65.9 | dB | at least 60 (plan) | corner runs, ota, schematic |
+| OTA DC gain over +-0.26 V a side | 68.6 | 70.2 | 70.2 | dB | at least 60 (plan) | ota runs of 2026-12-23, ota, extracted OTA |
 | Sequencer setup and hold slack, slow and fast, 5 % derate | | 46.3 / 0.233 | | ns | at least 0 | flow run, sky130hd, routed |
 
 The power and trim rows run from ss_cold to ff_hot as the supply does. The model's ripple
@@ -190,9 +190,7 @@ loads.
 ## Open items
 
 `signoff/pending` lists what is not met. At the crossings of the ranges, outside the sign-off
-corners (`doc/crossings.md`), the OTA gain at fast, hot and 1.62 V is 56.5 to 57.7 dB against
-the plan's 60 dB floor (the filter's rows still hold there), one comparator pair of 64
-decided wrong at half a step with low R and high C, and one trim draw had a short middle
-step. The OTA gain at tt is 65 dB against the 70 dB aimed at, and the bias draws 42 uA
+corners (`doc/crossings.md`), one comparator pair of 64 decided wrong at half a step with
+low R and high C, and one trim draw had a short middle step. The bias draws 42 uA
 against a 30 uA budget. The comparator's decision noise in the calibration runs is a stated
 0.6 mV per decision, not a simulated figure.
