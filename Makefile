@@ -53,8 +53,8 @@ build/crossings/%.filter.log: layout FORCE
 	-$(SIGNOFF) sim $(CROSSINGS_CONFIG) startup passband --corner $* --samples 0 -j 1 --out build/crossings/$*.filter > $@ 2>&1
 
 # the drawn cells, each by the kit's Magic generators and its own script into build/layout
-DRAWN := caparray cmfb cmfb_sum
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := caparray ota ota_sum cmfb cmfb_sum
 layout:
 	@mkdir -p build/layout
 	@for cell in $(DRAWN); do \

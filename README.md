@@ -49,6 +49,16 @@ virtual-ground wire runs on metal 4 over a metal 3 vss plane, between vss lines.
 
 ![caparray layout](doc/caparray.png)
 
+Both OTAs are drawn from the kit's single-finger transistors in rows, each row in its own tap
+ring between dummies. Every row alternates the two sides' fingers, and the input pair and the
+top sources take two rows in opposite order, so each pair shares its centroid. Side 1 nets run
+to metal 3 trunks on the left and side 2 nets to the mirrored trunks on the right, so the fold
+nodes and outputs of both sides have the same length and neighbours. `ota_sum` has twice the
+fingers of `ota` and no load capacitors. `signoff/amplifiers.toml` checks both (DRC in Magic
+and KLayout, LVS, and the least DC gain of each extracted cell over +-0.26 V a side).
+
+![ota layout](doc/ota.png)
+
 The two CMFB cells are drawn the same way (`layout/cmfb.tcl` and `layout/cmfb_sum.tcl`, both on
 `layout/cmfb_cell.tcl`). Each transmission gate stands in a column, with its n half in a row
 inside a substrate-tap ring at the bottom and its p half in a row inside a well-tap ring above,
@@ -139,8 +149,8 @@ corner. Min and max are over the three sign-off corners: tt (1.8 V, 27 C), ss_co
 | Sequencer bench: failures, unknown outputs after reset | | 0, 0 | | | 0 | sequencer run, RTL in Icarus |
 | Sequencer flow: violations, setup and hold slack | | 0, 46.3, 0.233 | | -, ns, ns | 0, at least 0 | flow run, sky130hd, slow and fast with 5 % derate |
 | Worst coefficient ratio error | | 0.037 | | % | at most 0.2 | `signoff run signoff/caparray.toml`, extracted |
-| OTA DC gain over +-0.26 V a side, `ota` | 64.4 | 65.2 | 65.9 | dB | at least 60 | corner runs, ota, schematic |
-| OTA DC gain over +-0.26 V a side, `ota_sum` | 64.4 | 65.2 | 65.7 | dB | at least 60 | corner runs, ota, schematic |
+| OTA DC gain over +-0.26 V a side, `ota` | 68.6 | 70.2 | 70.2 | dB | at least 60 | ota runs of 2026-12-23, ota, extracted OTA (`doc/failures/ota-gain-below-aim.md`) |
+| OTA DC gain over +-0.26 V a side, `ota_sum` | 68.6 | 70.2 | 70.2 | dB | at least 60 | ota runs of 2026-12-23, ota, extracted OTA |
 | OTA input offset, `ota` / `ota_sum`, sigma | 1.92 / 1.55 | 2.0 / 1.6 | 2.16 / 1.73 | mV | | corner runs, ota, schematic |
 | Comparator input offset, sigma of 32 pairs | 0.12 | 0.12 | 0.21 | mV | at most 0.3 (plan) | corner runs, comparator, schematic |
 | Comparator wrong decisions at +-0.75 mV | 0 | 0 | 0 | of 64 | 0 | corner runs, comparator, schematic |
