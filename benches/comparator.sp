@@ -3,7 +3,8 @@
 * The differential input steps by lsb every cycle during ph2, from -16 to +16 lsb over
 * cycles 3 to 35, and each pair's decision is read late in the following ph2. Cycles 0 to 2
 * let the preamplifiers settle from the operating point: at ss_cold the first decision
-* can still be wrong.
+* can still be wrong. Every decision at half a trim step or more from zero must be right,
+* 22 a pair, and each pair is its own mismatch draw.
 .param vcm={vdd/2}
 .param lsb=0.125m
 .param half_step=0.75m
@@ -121,28 +122,30 @@ let middle_cycle = 19
 let offsets = vector($pairs)
 let gains = vector($pairs)
 let wrong = 0
+let judged = 0
 
 * Each pair's trip point comes from its count of high decisions, so a decision that
 * flips back and forth near the trip point still gives the right midpoint.
 let i = 1
 while i le $pairs
   let highs = 0
-  let bad = 0
   let k = first_cycle
   while k le last_cycle
     let at = floor((k * 250n + 240n) / step + 0.5)
     let high = v(q$&i)[$&at] gt supply / 2
     let highs = highs + high
-    if (k eq middle_cycle + half_cycles) and (high eq 0)
-      let bad = 1
+    let level = k - middle_cycle
+    if level ge half_cycles
+      let judged = judged + 1
+      let wrong = wrong + (high eq 0)
     end
-    if (k eq middle_cycle - half_cycles) and (high eq 1)
-      let bad = 1
+    if level le -half_cycles
+      let judged = judged + 1
+      let wrong = wrong + (high eq 1)
     end
     let k = k + 1
   end
   let offsets[i - 1] = (16.5 - highs) * lsb
-  let wrong = wrong + bad
 
   * preamplifier gain from the outputs just before the decisions at -12 and +12 lsb
   let below = floor(((middle_cycle - 12) * 250n + 110n) / step + 0.5)
@@ -164,6 +167,7 @@ echo offset_mean_mv = $&offset_mean_mv
 echo offset_sigma_mv = $&offset_sigma_mv
 echo offset_max_mv = $&offset_max_mv
 echo wrong_at_half_step = $&wrong_at_half_step
+echo decisions_at_half_step = $&judged
 echo preamp_gain_min = $&preamp_gain_min
 .endc
 .end

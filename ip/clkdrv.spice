@@ -26,10 +26,15 @@ xgc p1b calb p1c vdd vss clkdrv_nor
 xicb2 p1c p1cb vdd vss clkdrv_inv
 
 * latch clock, only in calibration
-* The latch evaluates from the fall of ph1e, while the preamplifier still tracks its input,
-* and is reset from the rise of ph2, when the preamplifier outputs are clamped to vcmo, so
-* the kick of the reset never lands on a held output.
-xgl p1e p2 calb lclk vdd vss clkdrv_nor3
+* The latch evaluates once a cycle, from the fall of ph1e while the preamplifier still tracks
+* its input, and is reset at the rise of ph2, when the preamplifier outputs are clamped to
+* vcmo, so the kick of the reset never lands on a floating plate. It stays in reset through
+* the gap after ph2 and through ph1. ph1e and ph2 alone are low both before ph2 and after it,
+* so a set-reset flag, set by ph1 and cleared by ph2, tells the two gaps apart. The output
+* latch of the comparator holds cmp from one decision to the next.
+xgf p2 p1seenb p1seen vdd vss clkdrv_nor
+xgfb p1 p1seen p1seenb vdd vss clkdrv_nor
+xgl p1e p1seenb calb lclk vdd vss clkdrv_nor3
 
 * wire load estimates of the long clock nets
 cw1 p1 vss 20f $ wire load estimate
@@ -45,6 +50,8 @@ cw10 p1nb vss 5f $ wire load estimate
 cw11 p1c vss 5f $ wire load estimate
 cw12 p1cb vss 5f $ wire load estimate
 cw13 lclk vss 5f $ wire load estimate
+cw14 p1seen vss 2f $ wire load estimate
+cw15 p1seenb vss 2f $ wire load estimate
 .ends clkdrv
 
 .subckt clkdrv_inv a y vdd vss
