@@ -1,16 +1,15 @@
-* Litaf draw of the trim DAC: change of the held output for each bit alone and for the half step
+* Litaf draw of the trim DAC: change of the held output for each bit alone, the half step and full scale
 
-* After the settling cycles at code 0, the codes run 0, bits 5 to 0 alone, the half step
-* alone and 0, one cycle each. Every code goes in early in ph1 and is read late in ph1 of
-* the next cycle, after its ph2. The summer keeps a few tenths of a percent of the last
-* change into the next sample, so the codes run from the largest down and code 0 is read
-* again only after the half step. The reference taps are still recovering from the start
-* after the settling cycles, by about half of what is left each cycle, so each code is
-* taken against code 0 on that decay between its two readings. The first pause reports
-* the iteration limit that gmin stepping met in the operating point; the run goes on.
-.param settle=6
-.csparam settle={settle}
+* The clocks start inside ph1, so the operating point has every ph1 switch closed. OTA4's
+* summing nodes have no DC path and start where .ic puts them, at vcmi. After the settling
+* cycles at code 0 the codes run 32, 16, 8, 4, 2, 1, the half step alone and 63, two cycles
+* each. A code goes in early in ph1, and the output is read late in ph1 after its second ph2,
+* so the summer's memory of the last change (a few tenths of a percent) has gone too.
+.param settle=14
+.param hold=2
 .param lead=20n
+.csparam settle={settle}
+.csparam hold={hold}
 
 * supply, reference and bias
 vdd vdd 0 {vdd}
@@ -18,27 +17,36 @@ iref vdd iref 10u
 xbias iref vbn vcn vbp vcp vcmr vcmo vcmi vtrh vtrl vdd 0 bias
 .csparam supply={vdd}
 
-* clock phases
-.include $ROOT/benches/phases.inc
+* clock phases of benches/phases.inc, started 1 ns into ph1
+.param period=250n
+vph1 ph1_src 0 pulse({vdd} 0 115n 1n 1n 133n {period})
+vph1e ph1e_src 0 pulse({vdd} 0 112n 1n 1n 136n {period})
+vph2 ph2_src 0 pulse(0 {vdd} 124n 1n 1n 116n {period})
+vph2e ph2e_src 0 pulse(0 {vdd} 124n 1n 1n 113n {period})
+rph1 ph1_src ph1 100
+rph1e ph1e_src ph1e 100
+rph2 ph2_src ph2 100
+rph2e ph2e_src ph2e 100
 vcal cal_src 0 {vdd}
 rcal cal_src cal 1k
 xclk ph1 ph2 ph1e ph2e cal p1 p1b p2 p2b p1e p1eb p2e p2eb p1n p1nb p1c p1cb calp calb lclk vdd 0 clkdrv
 
-* trim code and half step, each on for one cycle from early in ph1, through 1 kohm
-vtrim5 trim5_src 0 pwl(0 0 {settle * period + lead - 1n} 0 {settle * period + lead} {vdd}
-+ {(settle + 1) * period + lead - 1n} {vdd} {(settle + 1) * period + lead} 0)
-vtrim4 trim4_src 0 pwl(0 0 {(settle + 1) * period + lead - 1n} 0 {(settle + 1) * period + lead} {vdd}
-+ {(settle + 2) * period + lead - 1n} {vdd} {(settle + 2) * period + lead} 0)
-vtrim3 trim3_src 0 pwl(0 0 {(settle + 2) * period + lead - 1n} 0 {(settle + 2) * period + lead} {vdd}
-+ {(settle + 3) * period + lead - 1n} {vdd} {(settle + 3) * period + lead} 0)
-vtrim2 trim2_src 0 pwl(0 0 {(settle + 3) * period + lead - 1n} 0 {(settle + 3) * period + lead} {vdd}
-+ {(settle + 4) * period + lead - 1n} {vdd} {(settle + 4) * period + lead} 0)
-vtrim1 trim1_src 0 pwl(0 0 {(settle + 4) * period + lead - 1n} 0 {(settle + 4) * period + lead} {vdd}
-+ {(settle + 5) * period + lead - 1n} {vdd} {(settle + 5) * period + lead} 0)
-vtrim0 trim0_src 0 pwl(0 0 {(settle + 5) * period + lead - 1n} 0 {(settle + 5) * period + lead} {vdd}
-+ {(settle + 6) * period + lead - 1n} {vdd} {(settle + 6) * period + lead} 0)
-vhalf half_src 0 pwl(0 0 {(settle + 6) * period + lead - 1n} 0 {(settle + 6) * period + lead} {vdd}
-+ {(settle + 7) * period + lead - 1n} {vdd} {(settle + 7) * period + lead} 0)
+* trim code and half step, each code for hold cycles from early in ph1, through 1 kohm
+.param on5={settle * period + lead}
+.param on4={on5 + hold * period}
+.param on3={on4 + hold * period}
+.param on2={on3 + hold * period}
+.param on1={on2 + hold * period}
+.param on0={on1 + hold * period}
+.param onh={on0 + hold * period}
+.param on63={onh + hold * period}
+vtrim5 trim5_src 0 pwl(0 0 {on5 - 1n} 0 {on5} {vdd} {on4 - 1n} {vdd} {on4} 0 {on63 - 1n} 0 {on63} {vdd})
+vtrim4 trim4_src 0 pwl(0 0 {on4 - 1n} 0 {on4} {vdd} {on3 - 1n} {vdd} {on3} 0 {on63 - 1n} 0 {on63} {vdd})
+vtrim3 trim3_src 0 pwl(0 0 {on3 - 1n} 0 {on3} {vdd} {on2 - 1n} {vdd} {on2} 0 {on63 - 1n} 0 {on63} {vdd})
+vtrim2 trim2_src 0 pwl(0 0 {on2 - 1n} 0 {on2} {vdd} {on1 - 1n} {vdd} {on1} 0 {on63 - 1n} 0 {on63} {vdd})
+vtrim1 trim1_src 0 pwl(0 0 {on1 - 1n} 0 {on1} {vdd} {on0 - 1n} {vdd} {on0} 0 {on63 - 1n} 0 {on63} {vdd})
+vtrim0 trim0_src 0 pwl(0 0 {on0 - 1n} 0 {on0} {vdd} {onh - 1n} {vdd} {onh} 0 {on63 - 1n} 0 {on63} {vdd})
+vhalf half_src 0 pwl(0 0 {onh - 1n} 0 {onh} {vdd} {on63 - 1n} {vdd} {on63} 0)
 rtrim0 trim0_src trim0 1k
 rtrim1 trim1_src trim1 1k
 rtrim2 trim2_src trim2 1k
@@ -49,20 +57,21 @@ rhalf half_src half 1k
 
 * the summer with the trim DAC
 .include $ROOT/benches/summer.inc
+.ic v(g4p)={5 * vdd / 9} v(g4n)={5 * vdd / 9}
 
 * saved nodes
 .save v(outp) v(outn)
 
-* reltol 2e-3 saves a quarter of the run and moves no step by more than 0.15 % against 1e-3
+* reltol 2e-3 saves a quarter of the run; against 1e-4 no step moves by more than 0.2 %
 .option klu reltol=2e-3
-.tran 1n {(settle + 8) * period + 110n} 0 20n
+.tran 1n {(settle + 8 * hold) * period + 110n} 0 20n
 .control
-* held output at codes 0, 32, 16, 8, 4, 2, 1, half and 0
+* held output at codes 0, 32, 16, 8, 4, 2, 1, the half step and 63
 let held_mv = vector(9)
 let k = 0
 while k lt 9
   if k lt 8
-    let at = (settle + k) * 250n + 110n
+    let at = (settle + k * hold) * 250n + 110n
     stop when time = $&at
   end
   resume
@@ -71,19 +80,18 @@ while k lt 9
   let k = k + 1
 end
 
-* each against code 0 at the same time
+* each against code 0
 let bit = 5
 let k = 1
-while k lt 8
-  let decay = (0.5^k - 0.5^8) / (1 - 0.5^8)
-  let step = held_mv[k] - held_mv[8] - (held_mv[0] - held_mv[8]) * decay
-  if k lt 7
-    echo "trim_step{$&bit}_mv = $&step"
-  else
-    echo "half_step_mv = $&step"
-  end
+while k lt 7
+  let step = held_mv[k] - held_mv[0]
+  echo "trim_step{$&bit}_mv = $&step"
   let bit = bit - 1
   let k = k + 1
 end
+let half_step_mv = held_mv[7] - held_mv[0]
+let trim_full_scale_mv = held_mv[8] - held_mv[0]
+echo "half_step_mv = $&half_step_mv"
+echo "trim_full_scale_mv = $&trim_full_scale_mv"
 .endc
 .end

@@ -126,3 +126,39 @@ test blocks-4.6 {a run without the header variable fails} -body {
     array set env $saved
     list $status [string match {*SIGNOFF_HEADER*} $message]
 } -result {1 1}
+
+set trim_figures {
+    trim_step0_mv trim_step1_mv trim_step2_mv trim_step3_mv trim_step4_mv trim_step5_mv
+    half_step_mv trim_full_scale_mv
+}
+
+# the trim check on a log case: the sum less full scale, or {failed message}
+proc trim_case {name} {
+    global trim_figures
+    if {[catch {blocks::check_trim [deck::check_log [log_text $name] $trim_figures]} result]} {
+        return [list failed $result]
+    }
+    return $result
+}
+
+test blocks-5.1 {the bits of a tt draw add up to 0.647 mV over full scale, inside 2 %} {
+    expr {abs([trim_case blocks_trim_known.txt] - 0.6472) < 1e-3}
+} 1
+test blocks-5.2 {a bit at half its size fails and names both sums} {
+    lassign [trim_case blocks_trim_half_bit.txt] verdict message
+    list $verdict [string match {*add up to 82.51 mV against a full-scale change of 93.91 mV} $message]
+} {failed 1}
+test blocks-5.3 {a full scale short of the sum by more than 2 % fails} {
+    lindex [trim_case blocks_trim_short.txt] 0
+} failed
+test blocks-5.4 {a full-scale change with its sign swapped fails} {
+    lassign [trim_case blocks_trim_inverted.txt] verdict message
+    list $verdict [string match {*not positive} $message]
+} {failed 1}
+test blocks-5.5 {a log without the full-scale change fails} {
+    lassign [trim_case blocks_trim_no_full_scale.txt] verdict message
+    list $verdict [string match {*no figure trim_full_scale_mv} $message]
+} {failed 1}
+test blocks-5.6 {a garbled full-scale change fails} {
+    lindex [trim_case blocks_trim_garbled.txt] 0
+} failed

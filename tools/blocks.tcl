@@ -19,9 +19,18 @@ namespace eval blocks {
         trim {
             benches/blocks_trim.sp
             {trim_step0_mv trim_step1_mv trim_step2_mv trim_step3_mv trim_step4_mv trim_step5_mv
-             half_step_mv}
+             half_step_mv trim_full_scale_mv}
+        }
+        noise {
+            benches/blocks_noise.sp
+            {noise_summer_mv noise_preamp_out_mv preamp_gain noise_kt_j}
         }
     }
+
+    # The common plates float on ph2, so the charge that the ladder taps give the trim units
+    # depends on the code, and the bits alone add up to 0.4 to 1.1 % more than the change
+    # from code 0 to 63 at the three corners. Twice that fails the draw.
+    variable trim_tolerance 0.02
 }
 
 source [file join [file dirname [info script]] deck.tcl]
@@ -34,7 +43,30 @@ proc blocks::run {name folder} {
         error "no deck '$name': one of [join [dict keys $decks] {, }]"
     }
     lassign [dict get $decks $name] body figures
-    return [deck::run blocks_$name [deck::read_file [file join $root $body]] $figures $folder]
+    set result [deck::run blocks_$name [deck::read_file [file join $root $body]] $figures $folder]
+    if {$name eq "trim"} {
+        check_trim $result
+    }
+    return $result
+}
+
+# Sum of the six bit steps less the full-scale change, in mV; fails where they disagree.
+proc blocks::check_trim {figures} {
+    variable trim_tolerance
+    set sum 0.0
+    foreach bit {0 1 2 3 4 5} {
+        set sum [expr {$sum + [dict get $figures trim_step${bit}_mv]}]
+    }
+    set full [dict get $figures trim_full_scale_mv]
+    if {!($full > 0)} {
+        error "trim full-scale change of $full mV is not positive"
+    }
+    set difference [expr {$sum - $full}]
+    if {abs($difference) > $trim_tolerance * $full} {
+        error [format "the trim bits add up to %.4g mV against a full-scale change of %.4g mV" \
+            $sum $full]
+    }
+    return $difference
 }
 
 # Runs every deck of one draw; returns their figures in deck order.
