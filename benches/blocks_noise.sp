@@ -7,7 +7,11 @@
 * on, its input at vcmo from a noiseless source, and its output noise over its whole band
 * is referred to its input by its gain at 10 kHz. A 1 pF bench reference gives kT at the
 * corner for the kT/C of the capacitors sampled on ph1. The OTA and its floating nodes get
-* the bench-only DC paths of benches/probed_ota.inc.
+* the bench-only DC paths of benches/probed_ota.inc. Noise below 10 kHz stays the same over
+* a vote and acts as offset, so the sweeps start there.
+*
+* The trim DAC is left out of the summer. At tt it added 2 % to w's noise (0.328 against
+* 0.322 mV) and a second to each draw.
 .include $ROOT/benches/probed_ota.inc
 
 * supply, reference and bias
@@ -19,8 +23,7 @@ xbias iref vbn vcn vbp vcp vcmr vcmo vcmi vtrh vtrl vdd 0 bias
 vhigh high 0 {vdd}
 vlow low 0 0
 
-* summer in ph2: OTA4, its CMFB, the extracted array, the switches and the trim DAC at code 31
-* with the half step, the search's middle
+* summer in ph2: OTA4, its CMFB, the extracted array and the switches
 xota4 g4n g4p outp outn cm4 vbn vbp vcn vcp vdd 0 vcmr ota_sum_probe
 xcmfb4 outp outn cm4 vcmo vcmr low high high low vdd 0 cmfb_sum
 xcap vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo vcmo g4p outp r4ap vcmo r4bp
@@ -50,13 +53,8 @@ xs4dp1 r4dp vcmi low high vdd 0 tgate
 xs4dp2 r4dp g4p high low vdd 0 tgate
 xs4dn1 r4dn vcmi low high vdd 0 tgate
 xs4dn2 r4dn g4n high low vdd 0 tgate
-xtrim high high high high high low high g4n g4p low high low high high low high low vcmo vcmi vtrh vtrl vdd 0 trimdac
 cadcp outp 0 1p
 cadcn outn 0 1p
-
-* The trim DAC's common plates float in ph2.
-rcpp xtrim.cp vcmi_dc 1t noisy=0
-rcpn xtrim.cn vcmi_dc 1t noisy=0
 
 * preamplifier tracking in ph1 with calibration on, and the latch in reset as its load
 vpin pin vcmo_dc dc 0 ac 1
@@ -75,9 +73,9 @@ cref ref 0 1p
 
 .control
 * integrated noise of each run in plots noise2, noise4 and noise6
-noise v(outp, outn) vpin dec 20 1k 10g
-noise v(xpre.op, xpre.on) vpin dec 20 1k 10g
-noise v(ref) vref dec 20 1 1e13
+noise v(outp, outn) vpin dec 10 10k 10g
+noise v(xpre.op, xpre.on) vpin dec 10 10k 10g
+noise v(ref) vref dec 10 1k 1t
 ac lin 1 10k 10k
 let noise_summer_mv = noise2.onoise_total * 1e3
 let noise_preamp_out_mv = noise4.onoise_total * 1e3
