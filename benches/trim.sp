@@ -41,6 +41,10 @@ rhalf half_src half 1k
 * saved nodes
 .save v(outp) v(outn)
 
+* The bench reads each code once, and at the default reltol the held output can wander by
+* several tenths of a mV from one cycle to the next, which a floating summing node keeps for
+* one sample.
+.option reltol=1e-4
 .tran 1n {6 * cycles * period} 0 1n
 .control
 run

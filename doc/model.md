@@ -87,7 +87,11 @@ number, a coefficient capacitor or gain below 1, or a negative stray stops the r
 | trim_step0_mv .. trim_step5_mv, half_step_mv | mV | 1.5 times 2^k, 0.75 | change of w for each bit alone against code 0, and the half step |
 | seed | | 1 | start-up state and comparator noise |
 
-The comparator noise default is an assumption, not a measured figure.
+The comparator noise default is an assumption. The calibration bench replaces it in every
+draw with an estimate from `.noise` at its corner (`benches/blocks_noise.sp`, terms in
+`tools/calibration.tcl`): the kT/C of the capacitors that the summer samples on ph1, w's noise
+with the summer held in ph2, and the preamplifier's input-referred noise counted twice for
+its auto-zero, added in power. It came to 0.55 to 0.56 mV at tt.
 
 ## Model bench
 
