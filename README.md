@@ -56,12 +56,19 @@ extracted from its layout (capacitance only) in the same run ("extracted array")
 blocks carry estimated wire loads. Block figures are schematic. Model figures are from the
 real-number model with the extracted array's capacitors and the blocks simulated at that
 corner. Min and max are over the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C). The runs, all on 2026-12-22:
+-40 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C). The runs, on 2026-12-22 unless
+stated:
 
 - "corner runs": `signoff sim signoff/litaf.toml BENCH --corner C` between 18:10 and 18:40,
   block benches with two seeded mismatch draws (`--samples 2`), each with many instances. The
-  circuits have not changed since; the passband, edge and stop benches, run again between
-  22:01 and 22:10 for the response plot, gave the same figures;
+  circuits have not changed since, but for the latch clock in `clkdrv` (two NOR gates more,
+  2026-12-23), which the whole-filter benches have not been run with; the passband, edge and
+  stop benches, run again between 22:01 and 22:10 for the response plot, gave the same
+  figures;
+- "latch clock runs": the `comparator` and `trim` benches at each corner with `--samples 2`,
+  2026-12-23 between 01:48 and 02:45, with the latch clocked once a cycle and the `trim`
+  bench at reltol 1e-4. The two added gates come before the blocks in every netlist, so
+  every mismatch draw differs from the corner runs';
 - "model runs": `signoff sim signoff/litaf.toml model --corner C`, about 22:15;
 - "calibration runs": `signoff sim signoff/litaf.toml calibration --corner C --samples 200`,
   between 22:36 and 23:00, 200 seeded mismatch draws at each corner, each draw's blocks on
@@ -103,28 +110,32 @@ corner. Min and max are over the three sign-off corners: tt (1.8 V, 27 C), ss_co
 | OTA DC gain over +-0.26 V a side, `ota` | 64.4 | 65.2 | 65.9 | dB | at least 60 | corner runs, ota, schematic |
 | OTA DC gain over +-0.26 V a side, `ota_sum` | 64.4 | 65.2 | 65.7 | dB | at least 60 | corner runs, ota, schematic |
 | OTA input offset, `ota` / `ota_sum`, sigma | 1.92 / 1.55 | 2.0 / 1.6 | 2.16 / 1.73 | mV | | corner runs, ota, schematic |
-| Comparator input offset, sigma of 32 pairs | 0.12 | 0.12 | 0.21 | mV | at most 0.3 (plan) | corner runs, comparator, schematic |
-| Comparator wrong decisions at +-0.75 mV | 0 | 0 | 0 | of 64 | 0 | corner runs, comparator, schematic |
-| Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.63 | mV | 1.5 at 1.8 V | corner runs, trim, extracted array |
-| Trim step, codes 31 to 32 | 1.23 | 1.43 | 1.58 | mV | | corner runs, trim, extracted array |
-| Half step over the middle step | 0.51 | 0.52 | 0.54 | | 0.5 | corner runs, trim, extracted array |
-| Trim range | +-42.7 | +-47.0 | +-51.7 | mV | +-47 at 1.8 V | corner runs, trim, extracted array |
+| Comparator input offset, sigma of 64 pairs | 0.149 | 0.163 | 0.219 | mV | at most 0.3 (plan) | latch clock runs, comparator, schematic |
+| Comparator wrong decisions at +-0.75 mV or more | 0 | 0 | 0 | of 1408 | 0 | latch clock runs, comparator, schematic |
+| Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.62 | mV | 1.5 at 1.8 V | latch clock runs, trim, extracted array |
+| Trim step, codes 31 to 32 | 1.22 | 1.41 | 1.57 | mV | | latch clock runs, trim, extracted array |
+| Half step over the middle step | 0.51 | 0.52 | 0.55 | | 0.5 | latch clock runs, trim, extracted array |
+| Trim range | +-42.7 | +-47.0 | +-51.0 | mV | +-47 at 1.8 V | latch clock runs, trim, extracted array |
 
 The power and trim rows run from ss_cold to ff_hot as the supply does. The middle trim step is a few percent short of the
 mean because the ladder taps' load changes with the code (`doc/failures/trim-mid-step-compression.md`).
 The first stage's comparator figure (a correct decision at +-0.72 mV) came from a run
 without mismatch; the comparator figures above are over 64 pairs with mismatch at each
-corner. The crossings of the ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, and
-skewed passives) are in `doc/crossings.md`: the filter's rows held at all six, and three block
-figures that missed there are listed in `signoff/pending` (the OTA gain at ff_hot_lv, one
-comparator decision, and the trim DAC's middle step in one draw).
+corner, and every pair's 22 decisions at half a step or more from its input's zero. The
+crossings of the ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, and skewed
+passives) are in `doc/crossings.md`: the filter's rows held at all six, and one block figure
+that missed there is listed in `signoff/pending` (the OTA gain at ff_hot_lv). A wrong
+comparator decision and a short trim step found there were mended.
 
 One passband run (161 cycles) at tt takes 91 s on one thread on this project's machine
 (`signoff sim signoff/litaf.toml passband --corner tt`, with other runs sharing it), against
-182 s before KLU and the 10 ns internal step cap. One calibration draw takes 7.3 to 8.6 s on
-one thread (0.7 s for the amplifier deck, 2.2 s for the comparator, 4.5 to 5.4 s for the trim
-DAC, and under a second for the model with the RTL in Icarus), so the 600 draws of a sign-off
-run take about 85 core-minutes. The model's full sweep takes 5.5 s.
+182 s before KLU and the 10 ns internal step cap. One calibration draw takes about 15 s on
+one thread (0.7 s for the amplifier deck, 2.4 to 2.6 s for the comparator, 10.5 s for the
+trim DAC, 1.1 s for the decision noise, and under a second for the model with the RTL in
+Icarus; `signoff sim signoff/litaf.toml calibration --corner tt --samples 4`, 2026-12-23 at
+02:50), against a budget of 10 s. The trim deck runs 30 cycles where it ran 14
+(`doc/failures/trim-draw-summing-node-and-tolerance.md`), so the 600 draws of a sign-off run
+now take about 150 core-minutes. The model's full sweep takes 5.5 s.
 
 ## Signals
 

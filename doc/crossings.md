@@ -35,17 +35,24 @@ gain at or above 24.2.
   leaving saturation at the top of the swing on the low supply, as it does at ss_cold. The whole filter
   there still gives -0.327 dB at 100 kHz and -71.6 dB of THD, inside its rows. Listed as
   `crossing_ota_gain`; the mend is the longer PMOS side of `doc/failures/ota-gain-below-aim.md`.
+
+## What broke, and was mended
 - **Comparator at tt_r_low_c_high.** One pair of 64 decided wrong at half a trim step
-  (0.75 mV), although no pair's offset exceeded 0.31 mV there. The cause is not found; the
-  likeliest is the first decisions after the operating point, as in
-  `doc/failures/comparator-low-gain-pair.md`. A wrong decision at 0.75 mV adds at most that
-  much to the calibration residual, which the model stage will carry. Listed in
-  `signoff/pending` as `crossing_comparator`.
+  (0.75 mV), although no pair's offset exceeded 0.31 mV there. The latch clock was also high
+  in the gap after ph2, so the latch decided once more on the freshly released preamplifier
+  outputs, and the kick of that decision and of its reset stayed on the floating plates that
+  the next decision read (`doc/failures/latch-evaluates-in-the-gap.md`). The latch now
+  evaluates once a cycle. The same bench again (`signoff sim benches/crossings/crossings.toml
+  comparator --corner tt_r_low_c_high --samples 2`, schematic) made no wrong decision among
+  the 1408 at half a step or more, with offsets of 0.11 and 0.17 mV sigma.
 - **Trim DAC at ff_rc_high.** In one of the two draws the middle step (code 31 to 32) was
-  1.14 mV against a mean step of 1.65 mV, and the half step 0.42 mV (0.37 of the middle step);
-  the other draw gave 1.53 and 0.83 mV. High resistors with high capacitors give the ladder
-  taps their slowest recovery (about 200 ns against a 250 ns cycle), so a tap that has not
-  recovered from a code change when the bench reads its sixth cycle is the first suspect.
-  At tt_r_high_c_low one draw gave a half step of 0.65 of the middle step. The DAC stays
-  monotonic, and a search that ends on such a step still leaves under 0.72 mV. Listed as
-  `crossing_trim`.
+  1.14 mV against a mean step of 1.65 mV, and the half step 0.42 mV; the other draw gave
+  1.53 and 0.83 mV. At tt_r_high_c_low one draw gave a half step of 0.65 of the middle step.
+  Neither was real. The `trim` bench reads each code once, and at ngspice's default reltol
+  the held output wandered by several tenths of a mV from one cycle to the next. The same
+  draw on the netlists of that run gave 1.565 and 0.806 mV at reltol 1e-4
+  (`doc/failures/trim-draw-summing-node-and-tolerance.md`). The bench now runs at 1e-4, and
+  both crossings again (`signoff sim benches/crossings/crossings.toml trim --corner C
+  --samples 2`, extracted array) gave a middle step of 1.547 to 1.564 mV and a half step of
+  0.796 to 0.801 mV at ff_rc_high, and 1.403 to 1.413 and 0.730 to 0.737 mV at
+  tt_r_high_c_low, 0.51 to 0.53 of the middle step.

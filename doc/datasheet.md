@@ -66,7 +66,8 @@ One cycle is 250 ns. ph1 is high for the first 116 ns and ph2 from 125 to 241 ns
 edges. ph1e and ph2e rise with ph1 and ph2 and fall 3 ns earlier. The input is sampled at
 the fall of ph1e. OTA1, OTA3 and the summer settle on ph2 and OTA2 on ph1, so the output is
 valid from the fall of ph2 through the following ph1, and the ADC and the comparator sample
-it there. The comparator decides at the fall of ph1e and holds `cmp` through ph2.
+it there. The comparator decides at the fall of ph1e and holds `cmp` until its next
+decision, so through ph2, when the sequencer samples it.
 
 ## Key parameters
 
@@ -86,7 +87,10 @@ Runs:
   2026-12-22 between 22:36 and 23:00, 200 seeded mismatch draws at each corner;
 - power-up runs: `make powerup` at tt, 2026-12-22 at 21:48, and the same deck at ss_cold at
   22:41 (`doc/powerup.md`);
-- flow run: `signoff sim signoff/litaf.toml flow`, 2026-12-22 about 21:25.
+- flow run: `signoff sim signoff/litaf.toml flow`, 2026-12-22 about 21:25;
+- latch clock runs: the `comparator` and `trim` benches at each corner with `--samples 2`,
+  2026-12-23 between 01:48 and 02:45, after the latch was clocked once a cycle (its two
+  added gates give every mismatch draw anew).
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run, view |
 |---|---|---|---|---|---|---|
@@ -107,9 +111,9 @@ Runs:
 | Output offset after calibration, worst of 200 draws | 1.13 | 1.45 | 1.45 | mV | at most 3 | calibration runs, model with the RTL |
 | Calibration time, every draw | 328 | 328 | 328 | cycles | at most 512 | calibration runs, model with the RTL |
 | Offset left by a power-up calibration on transistors, 328 cycles | -0.64 | +0.70 | | mV | at most 3 | power-up runs at ss_cold and tt, extracted array with the RTL |
-| Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.63 | mV | 1.5 at 1.8 V | corner runs, trim, extracted array |
-| Trim range | +-42.7 | +-47.0 | +-51.7 | mV | +-47 at 1.8 V | corner runs, trim, extracted array |
-| Comparator input offset, sigma | 0.12 | 0.12 | 0.21 | mV | at most 0.3 (plan) | corner runs, comparator, schematic |
+| Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.62 | mV | 1.5 at 1.8 V | latch clock runs, trim, extracted array |
+| Trim range | +-42.7 | +-47.0 | +-51.0 | mV | +-47 at 1.8 V | latch clock runs, trim, extracted array |
+| Comparator input offset, sigma of 64 pairs | 0.149 | 0.163 | 0.219 | mV | at most 0.3 (plan) | latch clock runs, comparator, schematic |
 | OTA DC gain over +-0.26 V a side | 64.4 | 65.2 | 65.9 | dB | at least 60 (plan) | corner runs, ota, schematic |
 | Sequencer setup and hold slack, slow and fast, 5 % derate | | 46.3 / 0.233 | | ns | at least 0 | flow run, sky130hd, routed |
 
@@ -149,9 +153,12 @@ inside the +-42.5 mV range at 1.62 V. After calibration every draw ends within 1
 1.13 mV (ss_cold) and 1.23 mV (ff_hot), and every draw takes 328 cycles. Each draw's
 amplifier offsets and gains, comparator trip point and trim steps come from transistor runs
 of that draw with the extracted array, and the model with the sequencer's RTL then runs the
-power-up calibration from a random start-up state. The comparator's decision noise is a
-stated 0.6 mV rms a decision, not a simulated figure, and it is why some draws end beyond
-half a step. The whole circuit on transistors with the RTL (power-up runs at tt and ss_cold,
+power-up calibration from a random start-up state. Those runs took the comparator's decision
+noise as a stated 0.6 mV rms a decision, and it is why some draws end beyond half a step.
+Each draw now estimates it from `.noise` at its corner instead (the kT/C that the summer
+samples, w's noise held in ph2 and the preamplifier's), 0.55 to 0.56 mV at tt, 0.56 to 0.57 mV
+at ss_cold and 0.65 mV at ff_hot (`doc/failures/comparator-decision-noise-stated.md`); the
+200-draw figures above predate it. The whole circuit on transistors with the RTL (power-up runs at tt and ss_cold,
 `doc/powerup.md`) reached done at cycle 328 with +0.70 and -0.64 mV left.
 
 ![Offset before and after calibration](calibration.png)
@@ -191,8 +198,7 @@ loads.
 
 `signoff/pending` lists what is not met. At the crossings of the ranges, outside the sign-off
 corners (`doc/crossings.md`), the OTA gain at fast, hot and 1.62 V is 56.5 to 57.7 dB against
-the plan's 60 dB floor (the filter's rows still hold there), one comparator pair of 64
-decided wrong at half a step with low R and high C, and one trim draw had a short middle
-step. The OTA gain at tt is 65 dB against the 70 dB aimed at, and the bias draws 42 uA
-against a 30 uA budget. The comparator's decision noise in the calibration runs is a stated
-0.6 mV per decision, not a simulated figure.
+the plan's 60 dB floor (the filter's rows still hold there). The OTA gain at tt is 65 dB
+against the 70 dB aimed at, and the bias draws 42 uA against a 30 uA budget. The 200-draw
+calibration runs predate the latch clock and the decision noise estimate, and one draw of
+the calibration bench now takes about 15 s on one thread against a budget of 10 s.

@@ -91,7 +91,7 @@ The comparator noise default is an assumption. The calibration bench replaces it
 draw with an estimate from `.noise` at its corner (`benches/blocks_noise.sp`, terms in
 `tools/calibration.tcl`): the kT/C of the capacitors that the summer samples on ph1, w's noise
 with the summer held in ph2, and the preamplifier's input-referred noise counted twice for
-its auto-zero, added in power. It came to 0.55 to 0.56 mV at tt.
+its auto-zero, added in power. It came to 0.55 to 0.65 mV over the three corners.
 
 ## Model bench
 

@@ -54,3 +54,17 @@ does by default when XSPICE devices are present. It took 16 min 17 s, over the 1
 budget of this run, and ended on code 31 with -0.723 mV before and -0.722 mV after, the
 other side of the same knife-edge decision. `.option xtrtol=7` keeps the tolerance of the
 other benches, halves the run time, and moved the offset before calibration by 0.013 mV.
+
+## Latch clock since these runs
+
+Both runs predate the latch clock of `clkdrv` that evaluates once a cycle
+(`doc/failures/latch-evaluates-in-the-gap.md`), and the deck has not been run with it. It
+still applies unchanged. The sequencer is clocked at the rise of ph2, and the decision it
+samples there is made at the fall of ph1e in the same cycle, as before. What changed is that
+`cmp` now holds that decision through the following ph1 instead of taking a random one in the
+gap after ph2, which the deck never sampled, and that no decision in the gap kicks the
+preamplifier's output plates. The held output that `tools/powerup.tcl` reads late in ph1
+does not involve the comparator. The added gates change the circuit's netlist but not its
+mismatch here, since the deck runs without mismatch. The ending code may still move between
+31 and 32 at tt, where the nominal circuit sits within 0.01 mV of a decision.
+

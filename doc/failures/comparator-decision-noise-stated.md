@@ -23,6 +23,15 @@ The deck runs without KLU, which breaks `.noise`. The trim DAC is left out of th
 which lowers the ph2 term by about 2 %. The latch's own noise, divided by the preamplifier
 gain of 25 to 37, is not counted.
 
-At tt (`signoff sim signoff/litaf.toml calibration --corner tt --samples 4`, schematic
-blocks with the extracted array) the terms came to 0.388 mV (kT/C), 0.32 to 0.33 mV (w held
-in ph2) and 0.23 mV (preamplifier), 0.55 to 0.56 mV in all, against the 0.6 mV stated before.
+The calibration bench at each corner (`signoff sim signoff/litaf.toml calibration --corner C
+--samples N`, 2026-12-23 between 02:50 and 02:52, four draws at tt and two at the others,
+schematic blocks with the extracted array) gave, in mV rms:
+
+| Corner | kT/C on ph1 | w held in ph2 | Preamplifier | Total |
+|---|---|---|---|---|
+| tt | 0.388 | 0.318 to 0.331 | 0.227 to 0.229 | 0.550 to 0.559 |
+| ss_cold | 0.342 | 0.275 to 0.283 | 0.350 to 0.356 | 0.561 to 0.569 |
+| ff_hot | 0.447 | 0.391 to 0.399 | 0.245 to 0.252 | 0.645 to 0.647 |
+
+The stated 0.6 mV was close, but the estimate is now the draw's own, and it is larger than
+stated at ff_hot.

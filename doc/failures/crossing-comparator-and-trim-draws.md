@@ -10,11 +10,11 @@ extracted array):
   tt_r_high_c_low one draw gave a half step of 0.65 of the middle step.
 
 ## Cause
-Not found. For the comparator, the first decisions after the operating point are the first
-suspect (`comparator-low-gain-pair.md`). For the trim DAC, the ladder taps recover most
-slowly with high resistors and high capacitors (about 200 ns against a 250 ns cycle), and
-the bench reads each code after six cycles.
+The comparator's latch was clocked twice a cycle, once more in the gap after ph2, and the
+kick of that second decision stayed on the floating plates that the next decision read
+(`latch-evaluates-in-the-gap.md`). The trim steps were the `trim` bench's own: at ngspice's
+default reltol its held output wandered by several tenths of a mV from cycle to cycle, and
+the bench reads each code once (`trim-draw-summing-node-and-tolerance.md`).
 
 ## Status
-Open and listed in `signoff/pending` as `crossing_comparator` and `crossing_trim`. Neither
-breaks monotonicity or moves the calibration residual past about 0.75 mV.
+Both mended and taken off `signoff/pending`. The reruns are in `doc/crossings.md`.

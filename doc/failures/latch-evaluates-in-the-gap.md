@@ -1,0 +1,38 @@
+# Latch clocked twice a cycle
+
+## Symptom
+At the tt_r_low_c_high crossing, one comparator pair of 64 decided wrong at half a trim step
+(0.75 mV), although no pair's offset exceeded 0.31 mV there (`make crossings`, two seeded
+draws, schematic).
+
+## Cause
+The latch clock was NOR3(p1e, p2, calb). It is high from the fall of ph1e to the rise of ph2,
+where the latch makes its decision, but also in the gap after ph2 (about 243 to 250 ns of
+each cycle), because ph1e and ph2 are both low there too. The preamplifier has just been
+auto-zeroed then, and its output plates have just been released. The latch decided on
+nothing, `cmp` took a random value through ph1, and the kick of that decision and of the
+reset at the rise of ph1e stayed on the floating plates that the next decision read.
+
+## Fix
+A set-reset flag in `clkdrv` (two NOR2 gates of the kit's devices) is set by ph1 and cleared
+by ph2, and the latch clock is NOR3(p1e, flag cleared, calb). The latch now evaluates once a
+cycle, from the fall of ph1e on the tracked output to the rise of ph2, and stays in reset
+through the gap and the following ph1. Its reset still falls in ph2, while the preamplifier
+outputs are clamped to vcmo, and its output latch holds `cmp` from one decision to the next.
+A short comparator deck showed the clock high only between the fall of ph1e and about 1 ns
+after the rise of ph2.
+
+The `comparator` bench now counts every decision at half a step or more from its input's
+zero, 22 a pair and 704 a draw. With the new clock (`signoff sim signoff/litaf.toml
+comparator --corner C --samples 2`, 2026-12-23 between 01:48 and 02:33, schematic), no
+decision was wrong in 1408 at any corner or at the crossing:
+
+| Corner | Offset sigma, 64 pairs (mV) | Largest offset (mV) | Least preamplifier gain | Wrong decisions |
+|---|---|---|---|---|
+| tt | 0.163 | 0.56 | 32.5 | 0 |
+| ss_cold | 0.149 | 0.44 | 31.0 | 0 |
+| ff_hot | 0.219 | 0.56 | 24.2 | 0 |
+| tt_r_low_c_high | 0.147 | 0.44 | 30.9 | 0 |
+
+The two added gates come before the comparator in every netlist, so these are new mismatch
+draws, not the earlier runs' pairs again.
