@@ -207,3 +207,51 @@ schematic. The crossings of the ranges are in ``doc/crossings.md``.
        -0.173 dB at 200 kHz and 40.64, 40.49 and 40.70 dB at 600 kHz (tt, ss_cold, ff_hot).
        On a clone without the drawn array, ``signoff sim`` ended with "layout of caparray:
        there is no file build/layout/caparray.gds" and exit 1.
+   * - R19
+     - The trim DAC's draw deck settled 6 cycles from an operating point that gmin stepping
+       had forced, held each code one cycle and corrected every reading by a decay of one
+       half a cycle. The node still moving was OTA4's summing-node pair, which has no DC
+       path and started 0.22 V off. At ff_rc_high the ``trim`` bench gave a middle step of
+       1.14 mV and a half step of 0.42 mV in one draw.
+     - moderate
+     - The draw deck starts inside ph1 with the summing nodes at vcmi, settles 14 cycles,
+       holds each code two cycles and reads the last, with no assumed decay, and reads full
+       scale; the draw fails where the six bits miss it by more than 2 %. The crossing's
+       steps were the ``trim`` bench's tolerance (reltol 1e-3 let the held output wander by
+       several tenths of a mV), and the bench now runs at 1e-4
+       (``doc/failures/trim-draw-summing-node-and-tolerance.md``).
+     - ``calibration`` bench at each corner (2026-12-23, 02:50 to 02:52, extracted array):
+       the bits of every draw 0.37 to 1.15 % over full scale. ``trim`` bench at the crossings
+       (``signoff sim benches/crossings/crossings.toml trim --corner C --samples 2``,
+       2026-12-23 about 02:35, extracted array): middle step 1.547 to 1.564 mV and half step
+       0.796 to 0.801 mV at ff_rc_high, 1.403 to 1.413 and 0.730 to 0.737 mV at
+       tt_r_high_c_low. Latch clock runs of ``trim``: half step over the middle step 0.51 to
+       0.55 at the three corners.
+   * - R20
+     - The calibration bench took the comparator's decision noise as a stated 0.6 mV rms a
+       decision, with no simulation behind it.
+     - moderate
+     - Each draw runs a ``.noise`` deck (without KLU) of the summer held in ph2 and of the
+       tracking preamplifier, and adds the kT/C that the summer samples on ph1, all referred
+       to w and summed in power, as an estimate
+       (``doc/failures/comparator-decision-noise-stated.md``).
+     - ``calibration`` bench, four draws at tt and two at ss_cold and ff_hot (2026-12-23,
+       02:50 to 02:52, schematic blocks with the extracted array): 0.550 to 0.559 mV at tt
+       (0.388 kT/C, 0.318 to 0.331 held in ph2, 0.227 to 0.229 preamplifier), 0.561 to
+       0.569 mV at ss_cold and 0.645 to 0.647 mV at ff_hot. At tt every draw ended within
+       1.03 mV after 328 cycles.
+   * - R21
+     - The latch clock NOR3(p1e, p2, calb) was also high in the gap after ph2, so the latch
+       decided on the freshly auto-zeroed preamplifier and kicked the floating plates that
+       the next decision read. One pair of 64 decided wrong at 0.75 mV at tt_r_low_c_high.
+     - serious
+     - A flag set by ph1 and cleared by ph2 gates the latch clock, so the latch evaluates
+       once a cycle, from the fall of ph1e to the rise of ph2, and ``cmp`` holds until the
+       next decision (``doc/failures/latch-evaluates-in-the-gap.md``). The ``comparator``
+       bench counts every decision at half a step or more.
+     - Latch clock runs of ``comparator`` (2026-12-23, 01:48 to 02:22, schematic) and the
+       crossing (``signoff sim benches/crossings/crossings.toml comparator --corner
+       tt_r_low_c_high --samples 2``, 02:22 to 02:33): no wrong decision in 1408 at each,
+       offset 0.163, 0.149 and 0.219 mV sigma at tt, ss_cold and ff_hot and 0.147 mV at the
+       crossing.
+

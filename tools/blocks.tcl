@@ -28,8 +28,8 @@ namespace eval blocks {
     }
 
     # The common plates float on ph2, so the charge that the ladder taps give the trim units
-    # depends on the code, and the bits alone add up to 0.4 to 1.1 % more than the change
-    # from code 0 to 63 at the three corners. Twice that fails the draw.
+    # depends on the code, and the bits alone add up to 0.4 to 1.2 % more than the change
+    # from code 0 to 63 at the three corners. More than 2 % fails the draw.
     variable trim_tolerance 0.02
 }
 
