@@ -125,7 +125,10 @@ corner, and every pair's 22 decisions at half a step or more from its input's ze
 crossings of the ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, and skewed
 passives) are in `doc/crossings.md`: the filter's rows held at all six, and one block figure
 that missed there is listed in `signoff/pending` (the OTA gain at ff_hot_lv). A wrong
-comparator decision and a short trim step found there were mended.
+comparator decision and a short trim step found there were mended. The calibration runs
+predate the latch clock, the 30-cycle trim deck and the decision noise estimate (0.55 to
+0.65 mV rms over the corners, `doc/failures/comparator-decision-noise-stated.md`), which
+they took as a stated 0.6 mV.
 
 One passband run (161 cycles) at tt takes 91 s on one thread on this project's machine
 (`signoff sim signoff/litaf.toml passband --corner tt`, with other runs sharing it), against
