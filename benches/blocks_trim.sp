@@ -1,10 +1,11 @@
 * Litaf draw of the trim DAC: change of the held output for each bit alone, the half step and full scale
 
 * The clocks start inside ph1, so the operating point has every ph1 switch closed. OTA4's
-* summing nodes have no DC path and start where .ic puts them, at vcmi. After the settling
-* cycles at code 0 the codes run 32, 16, 8, 4, 2, 1, the half step alone and 63, two cycles
-* each. A code goes in early in ph1, and the output is read late in ph1 after its second ph2,
-* so the summer's memory of the last change (a few tenths of a percent) has gone too.
+* summing nodes and its CMFB node have no DC path and start where .ic puts them: the summing
+* nodes at vcmi, the outputs at vcmo and the CMFB node near vcmr. After the settling cycles at
+* code 0 the codes run 32, 16, 8, 4, 2, 1, the half step alone and 63, two cycles each. A
+* code goes in early in ph1, and the output is read late in ph1 after its second ph2, so the
+* summer's memory of the last change (under a tenth of a percent) has gone too.
 .param settle=14
 .param hold=2
 .param lead=20n
@@ -57,7 +58,7 @@ rhalf half_src half 1k
 
 * the summer with the trim DAC
 .include $ROOT/benches/summer.inc
-.ic v(g4p)={5 * vdd / 9} v(g4n)={5 * vdd / 9}
+.ic v(g4p)={5 * vdd / 9} v(g4n)={5 * vdd / 9} v(outp)={vdd / 2} v(outn)={vdd / 2} v(cm4)={0.4 * vdd}
 
 * saved nodes
 .save v(outp) v(outn)

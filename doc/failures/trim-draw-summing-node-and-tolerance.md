@@ -31,7 +31,9 @@ reading of one code.
 
 ## Fix
 The draw deck starts its clocks 1 ns into ph1, so the operating point has every ph1 switch
-closed, and `.ic` puts g4p and g4n at vcmi (5/9 of the supply, the ladder's ratio). It
+closed, and `.ic` puts g4p and g4n at vcmi (5/9 of the supply, the ladder's ratio), the
+outputs at vcmo and OTA4's CMFB node at 0.4 of the supply, near vcmr. Dynamic gmin stepping
+then completes, where it failed before and left OTA4's outputs at 0.04 V at tt. It
 settles 14 cycles at code 0, holds each code two cycles and reads the last, 30 cycles in
 all, and takes each bit straight against code 0. It also reads code 63, and the draw fails
 (`tools/blocks.tcl`) where the six bits do not add up to the full-scale change within 2 %.
