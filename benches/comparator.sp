@@ -110,6 +110,9 @@ xch32 inp inn q32 op32 on32 p1 p2 p2b calp calb lclk vbn vcmo vdd 0 channel
 .save v(on24) v(op25) v(on25) v(op26) v(on26) v(op27) v(on27) v(op28) v(on28) v(op29) v(on29)
 .save v(op30) v(on30) v(op31) v(on31) v(op32) v(on32)
 
+* The latch inputs float while it regenerates, and at the default reltol a pair can regenerate
+* the wrong way with 24 mV at its input. 1e-4 costs a fifth more time.
+.option reltol=1e-4
 .tran 1n {36 * period} 0 1n
 .control
 run
