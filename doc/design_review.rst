@@ -220,8 +220,8 @@ schematic. The crossings of the ranges are in ``doc/crossings.md``.
        steps were the ``trim`` bench's tolerance (reltol 1e-3 let the held output wander by
        several tenths of a mV), and the bench now runs at 1e-4
        (``doc/failures/trim-draw-summing-node-and-tolerance.md``).
-     - ``calibration`` bench at each corner (2026-12-23, 02:50 to 02:52, extracted array):
-       the bits of every draw 0.37 to 1.15 % over full scale. ``trim`` bench at the crossings
+     - ``calibration`` bench at each corner (2026-12-23, 03:19 to 03:21, extracted array):
+       the bits of every draw 0.37 to 1.14 % over full scale. ``trim`` bench at the crossings
        (``signoff sim benches/crossings/crossings.toml trim --corner C --samples 2``,
        2026-12-23 about 02:35, extracted array): middle step 1.547 to 1.564 mV and half step
        0.796 to 0.801 mV at ff_rc_high, 1.403 to 1.413 and 0.730 to 0.737 mV at
@@ -236,7 +236,7 @@ schematic. The crossings of the ranges are in ``doc/crossings.md``.
        to w and summed in power, as an estimate
        (``doc/failures/comparator-decision-noise-stated.md``).
      - ``calibration`` bench, four draws at tt and two at ss_cold and ff_hot (2026-12-23,
-       02:50 to 02:52, schematic blocks with the extracted array): 0.550 to 0.559 mV at tt
+       03:19 to 03:21, schematic blocks with the extracted array): 0.550 to 0.559 mV at tt
        (0.388 kT/C, 0.318 to 0.331 held in ph2, 0.227 to 0.229 preamplifier), 0.561 to
        0.569 mV at ss_cold and 0.645 to 0.647 mV at ff_hot. At tt every draw ended within
        1.03 mV after 328 cycles.

@@ -132,13 +132,13 @@ they took as a stated 0.6 mV.
 
 One passband run (161 cycles) at tt takes 91 s on one thread on this project's machine
 (`signoff sim signoff/litaf.toml passband --corner tt`, with other runs sharing it), against
-182 s before KLU and the 10 ns internal step cap. One calibration draw takes about 15 s on
-one thread (0.7 s for the amplifier deck, 2.4 to 2.6 s for the comparator, 10.5 s for the
-trim DAC, 1.1 s for the decision noise, and under a second for the model with the RTL in
+182 s before KLU and the 10 ns internal step cap. One calibration draw takes about 14 s on
+one thread (0.7 s for the amplifier deck, 2.4 s for the comparator, 9.2 s for the trim DAC,
+1.1 to 1.4 s for the decision noise, and under a second for the model with the RTL in
 Icarus; `signoff sim signoff/litaf.toml calibration --corner tt --samples 4`, 2026-12-23 at
-02:50), against a budget of 10 s. The trim deck runs 30 cycles where it ran 14
+03:19), against a budget of 10 s. The trim deck runs 30 cycles where it ran 14
 (`doc/failures/trim-draw-summing-node-and-tolerance.md`), so the 600 draws of a sign-off run
-now take about 150 core-minutes. The model's full sweep takes 5.5 s.
+now take about 140 core-minutes. The model's full sweep takes 5.5 s.
 
 ## Signals
 

@@ -201,4 +201,4 @@ corners (`doc/crossings.md`), the OTA gain at fast, hot and 1.62 V is 56.5 to 57
 the plan's 60 dB floor (the filter's rows still hold there). The OTA gain at tt is 65 dB
 against the 70 dB aimed at, and the bias draws 42 uA against a 30 uA budget. The 200-draw
 calibration runs predate the latch clock and the decision noise estimate, and one draw of
-the calibration bench now takes about 15 s on one thread against a budget of 10 s.
+the calibration bench now takes about 14 s on one thread against a budget of 10 s.

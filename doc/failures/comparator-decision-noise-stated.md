@@ -24,7 +24,7 @@ which lowers the ph2 term by about 2 %. The latch's own noise, divided by the pr
 gain of 25 to 37, is not counted.
 
 The calibration bench at each corner (`signoff sim signoff/litaf.toml calibration --corner C
---samples N`, 2026-12-23 between 02:50 and 02:52, four draws at tt and two at the others,
+--samples N`, 2026-12-23 between 03:19 and 03:21, four draws at tt and two at the others,
 schematic blocks with the extracted array) gave, in mV rms:
 
 | Corner | kT/C on ph1 | w held in ph2 | Preamplifier | Total |

@@ -6,12 +6,23 @@ At the tt_r_low_c_high crossing, one comparator pair of 64 decided wrong at half
 draws, schematic).
 
 ## Cause
+Two things, only the second of which made the wrong decision.
+
 The latch clock was NOR3(p1e, p2, calb). It is high from the fall of ph1e to the rise of ph2,
 where the latch makes its decision, but also in the gap after ph2 (about 243 to 250 ns of
 each cycle), because ph1e and ph2 are both low there too. The preamplifier has just been
-auto-zeroed then, and its output plates have just been released. The latch decided on
-nothing, `cmp` took a random value through ph1, and the kick of that decision and of the
-reset at the rise of ph1e stayed on the floating plates that the next decision read.
+auto-zeroed then, and its output plates have just been released, so the latch decided on
+the auto-zero residual, `cmp` took that value through ph1, and the decision kicked the
+floating plates. In the wrong pair (pair 18 of the second draw, old netlist) the gap
+decision moved the latch inputs by 7.3 mV differential, 0.23 mV referred to the input. The
+reset at the rise of ph1e took the kick back: before the next decision the latch input was
+the preamplifier gain (31.75) times the input to within 0.01 mV.
+
+The wrong decision itself came from the transient's tolerance. At cycle 13 (-0.75 mV in) the
+latch inputs stood at -23.8 mV, yet the latch regenerated the other way, with its inputs
+floating and kicked by its own input pair. The same draw on the same netlist at reltol 1e-4
+decided all 33 levels right and in order, with the trip point at -0.31 mV. At the default
+reltol of 1e-3 the pair's decisions also flipped back and forth between -0.5 and 0 mV.
 
 ## Fix
 A set-reset flag in `clkdrv` (two NOR2 gates of the kit's devices) is set by ph1 and cleared
