@@ -28,23 +28,28 @@ ff_hot_lv). Away from ff_hot_lv the least OTA gain over +-0.26 V a side stayed a
 63.7 dB (ss_rc_low). The comparator's offset stayed at or below 0.21 mV sigma, and its preamp
 gain at or above 24.2.
 
-## What broke, and is listed
-- **OTA gain at ff_hot_lv (mended).** Fast transistors at 125 C on a 1.62 V supply gave both
+## What broke, and was mended
+- **OTA gain at ff_hot_lv.** Fast transistors at 125 C on a 1.62 V supply gave both
   OTA cells a least gain of 56.5 to 57.7 dB over +-0.26 V a side, under the plan's 60 dB
   floor, because the PMOS cascode left saturation at the top of the swing. The longer PMOS side
   of `doc/failures/ota-gain-below-aim.md` gives 63.0 dB there now (schematic, no mismatch);
   `doc/crossings_figures.md` still holds the run before the change.
 - **Comparator at tt_r_low_c_high.** One pair of 64 decided wrong at half a trim step
-  (0.75 mV), although no pair's offset exceeded 0.31 mV there. The cause is not found; the
-  likeliest is the first decisions after the operating point, as in
-  `doc/failures/comparator-low-gain-pair.md`. A wrong decision at 0.75 mV adds at most that
-  much to the calibration residual, which the model stage will carry. Listed in
-  `signoff/pending` as `crossing_comparator`.
+  (0.75 mV), although no pair's offset exceeded 0.31 mV there. The latch clock was also high
+  in the gap after ph2, so the latch decided once more on the freshly released preamplifier
+  outputs, and the kick of that decision and of its reset stayed on the floating plates that
+  the next decision read (`doc/failures/latch-evaluates-in-the-gap.md`). The latch now
+  evaluates once a cycle. The same bench again (`signoff sim benches/crossings/crossings.toml
+  comparator --corner tt_r_low_c_high --samples 2`, schematic) made no wrong decision among
+  the 1408 at half a step or more, with offsets of 0.11 and 0.17 mV sigma.
 - **Trim DAC at ff_rc_high.** In one of the two draws the middle step (code 31 to 32) was
-  1.14 mV against a mean step of 1.65 mV, and the half step 0.42 mV (0.37 of the middle step);
-  the other draw gave 1.53 and 0.83 mV. High resistors with high capacitors give the ladder
-  taps their slowest recovery (about 200 ns against a 250 ns cycle), so a tap that has not
-  recovered from a code change when the bench reads its sixth cycle is the first suspect.
-  At tt_r_high_c_low one draw gave a half step of 0.65 of the middle step. The DAC stays
-  monotonic, and a search that ends on such a step still leaves under 0.72 mV. Listed as
-  `crossing_trim`.
+  1.14 mV against a mean step of 1.65 mV, and the half step 0.42 mV; the other draw gave
+  1.53 and 0.83 mV. At tt_r_high_c_low one draw gave a half step of 0.65 of the middle step.
+  Neither was real. The `trim` bench reads each code once, and at ngspice's default reltol
+  the held output wandered by several tenths of a mV from one cycle to the next. The same
+  draw on the netlists of that run gave 1.565 and 0.806 mV at reltol 1e-4
+  (`doc/failures/trim-draw-summing-node-and-tolerance.md`). The bench now runs at 1e-4, and
+  both crossings again (`signoff sim benches/crossings/crossings.toml trim --corner C
+  --samples 2`, extracted array) gave a middle step of 1.547 to 1.564 mV and a half step of
+  0.796 to 0.801 mV at ff_rc_high, and 1.403 to 1.413 and 0.730 to 0.737 mV at
+  tt_r_high_c_low, 0.51 to 0.53 of the middle step.
