@@ -242,16 +242,19 @@ schematic. The crossings of the ranges are in ``doc/crossings.md``.
        1.03 mV after 328 cycles.
    * - R21
      - The latch clock NOR3(p1e, p2, calb) was also high in the gap after ph2, so the latch
-       decided on the freshly auto-zeroed preamplifier and kicked the floating plates that
-       the next decision read. One pair of 64 decided wrong at 0.75 mV at tt_r_low_c_high.
+       decided on the freshly auto-zeroed preamplifier, ``cmp`` held that through ph1, and
+       its kick (7.3 mV at the latch, 0.23 mV at the input in one pair) landed on the
+       floating plates, to be taken back only by the reset. One pair of 64 decided wrong at
+       0.75 mV at tt_r_low_c_high; that decision was the transient's (default reltol).
      - serious
      - A flag set by ph1 and cleared by ph2 gates the latch clock, so the latch evaluates
        once a cycle, from the fall of ph1e to the rise of ph2, and ``cmp`` holds until the
        next decision (``doc/failures/latch-evaluates-in-the-gap.md``). The ``comparator``
-       bench counts every decision at half a step or more.
-     - Latch clock runs of ``comparator`` (2026-12-23, 01:48 to 02:22, schematic) and the
-       crossing (``signoff sim benches/crossings/crossings.toml comparator --corner
-       tt_r_low_c_high --samples 2``, 02:22 to 02:33): no wrong decision in 1408 at each,
-       offset 0.163, 0.149 and 0.219 mV sigma at tt, ss_cold and ff_hot and 0.147 mV at the
-       crossing.
+       bench runs at reltol 1e-4 and counts every decision at half a step or more.
+     - Latch clock runs of ``comparator`` at reltol 1e-4 (2026-12-23, 03:19 to 04:11,
+       schematic), with the crossing (``signoff sim benches/crossings/crossings.toml
+       comparator --corner tt_r_low_c_high --samples 2``): no wrong decision in 1408 at
+       each, offset 0.161, 0.149 and 0.221 mV sigma at tt, ss_cold and ff_hot and
+       0.161 mV at the crossing. The crossing's pair, rerun on the old netlist at 1e-4:
+       every level right, trip point -0.31 mV.
 

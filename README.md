@@ -65,9 +65,9 @@ stated:
   2026-12-23), which the whole-filter benches have not been run with; the passband, edge and
   stop benches, run again between 22:01 and 22:10 for the response plot, gave the same
   figures;
-- "latch clock runs": the `comparator` and `trim` benches at each corner with `--samples 2`,
-  2026-12-23 between 01:48 and 02:45, with the latch clocked once a cycle and the `trim`
-  bench at reltol 1e-4. The two added gates come before the blocks in every netlist, so
+- "latch clock runs": the `trim` bench at each corner with `--samples 2`, 2026-12-23 between
+  02:39 and 02:45, and the `comparator` bench between 03:19 and 04:11, with the latch clocked
+  once a cycle and both benches at reltol 1e-4. The two added gates come before the blocks in every netlist, so
   every mismatch draw differs from the corner runs';
 - "model runs": `signoff sim signoff/litaf.toml model --corner C`, about 22:15;
 - "calibration runs": `signoff sim signoff/litaf.toml calibration --corner C --samples 200`,
@@ -110,7 +110,7 @@ stated:
 | OTA DC gain over +-0.26 V a side, `ota` | 64.4 | 65.2 | 65.9 | dB | at least 60 | corner runs, ota, schematic |
 | OTA DC gain over +-0.26 V a side, `ota_sum` | 64.4 | 65.2 | 65.7 | dB | at least 60 | corner runs, ota, schematic |
 | OTA input offset, `ota` / `ota_sum`, sigma | 1.92 / 1.55 | 2.0 / 1.6 | 2.16 / 1.73 | mV | | corner runs, ota, schematic |
-| Comparator input offset, sigma of 64 pairs | 0.149 | 0.163 | 0.219 | mV | at most 0.3 (plan) | latch clock runs, comparator, schematic |
+| Comparator input offset, sigma of 64 pairs | 0.149 | 0.161 | 0.221 | mV | at most 0.3 (plan) | latch clock runs, comparator, schematic |
 | Comparator wrong decisions at +-0.75 mV or more | 0 | 0 | 0 | of 1408 | 0 | latch clock runs, comparator, schematic |
 | Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.62 | mV | 1.5 at 1.8 V | latch clock runs, trim, extracted array |
 | Trim step, codes 31 to 32 | 1.22 | 1.41 | 1.57 | mV | | latch clock runs, trim, extracted array |

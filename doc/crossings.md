@@ -38,13 +38,15 @@ gain at or above 24.2.
 
 ## What broke, and was mended
 - **Comparator at tt_r_low_c_high.** One pair of 64 decided wrong at half a trim step
-  (0.75 mV), although no pair's offset exceeded 0.31 mV there. The latch clock was also high
-  in the gap after ph2, so the latch decided once more on the freshly released preamplifier
-  outputs, and the kick of that decision and of its reset stayed on the floating plates that
-  the next decision read (`doc/failures/latch-evaluates-in-the-gap.md`). The latch now
-  evaluates once a cycle. The same bench again (`signoff sim benches/crossings/crossings.toml
-  comparator --corner tt_r_low_c_high --samples 2`, schematic) made no wrong decision among
-  the 1408 at half a step or more, with offsets of 0.11 and 0.17 mV sigma.
+  (0.75 mV), although no pair's offset exceeded 0.31 mV there. Run again on the netlists of
+  that run, the pair's latch regenerated the wrong way with -23.8 mV at its inputs (the input
+  times the preamplifier gain) at ngspice's default reltol, and decided every level right at
+  1e-4, so the decision was the transient's. The `comparator` bench now runs at 1e-4. The
+  same run showed the latch clocked a second time in the gap after ph2, which is mended
+  (`doc/failures/latch-evaluates-in-the-gap.md`). The bench again (`signoff sim
+  benches/crossings/crossings.toml comparator --corner tt_r_low_c_high --samples 2`,
+  schematic) made no wrong decision among the 1408 at half a step or more, with an offset of
+  0.161 mV sigma over 64 pairs.
 - **Trim DAC at ff_rc_high.** In one of the two draws the middle step (code 31 to 32) was
   1.14 mV against a mean step of 1.65 mV, and the half step 0.42 mV; the other draw gave
   1.53 and 0.83 mV. At tt_r_high_c_low one draw gave a half step of 0.65 of the middle step.

@@ -88,9 +88,9 @@ Runs:
 - power-up runs: `make powerup` at tt, 2026-12-22 at 21:48, and the same deck at ss_cold at
   22:41 (`doc/powerup.md`);
 - flow run: `signoff sim signoff/litaf.toml flow`, 2026-12-22 about 21:25;
-- latch clock runs: the `comparator` and `trim` benches at each corner with `--samples 2`,
-  2026-12-23 between 01:48 and 02:45, after the latch was clocked once a cycle (its two
-  added gates give every mismatch draw anew).
+- latch clock runs: the `trim` and `comparator` benches at each corner with `--samples 2`,
+  2026-12-23 between 02:39 and 04:11, after the latch was clocked once a cycle (its two
+  added gates give every mismatch draw anew), both at reltol 1e-4.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run, view |
 |---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ Runs:
 | Offset left by a power-up calibration on transistors, 328 cycles | -0.64 | +0.70 | | mV | at most 3 | power-up runs at ss_cold and tt, extracted array with the RTL |
 | Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.62 | mV | 1.5 at 1.8 V | latch clock runs, trim, extracted array |
 | Trim range | +-42.7 | +-47.0 | +-51.0 | mV | +-47 at 1.8 V | latch clock runs, trim, extracted array |
-| Comparator input offset, sigma of 64 pairs | 0.149 | 0.163 | 0.219 | mV | at most 0.3 (plan) | latch clock runs, comparator, schematic |
+| Comparator input offset, sigma of 64 pairs | 0.149 | 0.161 | 0.221 | mV | at most 0.3 (plan) | latch clock runs, comparator, schematic |
 | OTA DC gain over +-0.26 V a side | 64.4 | 65.2 | 65.9 | dB | at least 60 (plan) | corner runs, ota, schematic |
 | Sequencer setup and hold slack, slow and fast, 5 % derate | | 46.3 / 0.233 | | ns | at least 0 | flow run, sky130hd, routed |
 

@@ -10,8 +10,9 @@ extracted array):
   tt_r_high_c_low one draw gave a half step of 0.65 of the middle step.
 
 ## Cause
-The comparator's latch was clocked twice a cycle, once more in the gap after ph2, and the
-kick of that second decision stayed on the floating plates that the next decision read
+Both were the transient's tolerance. The comparator pair's latch regenerated the wrong way
+with -23.8 mV at its floating inputs at the default reltol, and decided right at 1e-4; the
+same run showed the latch clocked a second time in the gap after ph2
 (`latch-evaluates-in-the-gap.md`). The trim steps were the `trim` bench's own: at ngspice's
 default reltol its held output wandered by several tenths of a mV from cycle to cycle, and
 the bench reads each code once (`trim-draw-summing-node-and-tolerance.md`).

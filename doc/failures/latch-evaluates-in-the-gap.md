@@ -33,17 +33,20 @@ outputs are clamped to vcmo, and its output latch holds `cmp` from one decision 
 A short comparator deck showed the clock high only between the fall of ph1e and about 1 ns
 after the rise of ph2.
 
-The `comparator` bench now counts every decision at half a step or more from its input's
-zero, 22 a pair and 704 a draw. With the new clock (`signoff sim signoff/litaf.toml
-comparator --corner C --samples 2`, 2026-12-23 between 01:48 and 02:33, schematic), no
-decision was wrong in 1408 at any corner or at the crossing:
+The `comparator` bench now runs at reltol 1e-4 and counts every decision at half a step or
+more from its input's zero, 22 a pair and 704 a draw. With the new clock (`signoff sim
+signoff/litaf.toml comparator --corner C --samples 2`, 2026-12-23 between 03:19 and 04:11,
+schematic), no decision was wrong in 1408 at any corner or at the crossing:
 
 | Corner | Offset sigma, 64 pairs (mV) | Largest offset (mV) | Least preamplifier gain | Wrong decisions |
 |---|---|---|---|---|
-| tt | 0.163 | 0.56 | 32.5 | 0 |
+| tt | 0.161 | 0.44 | 32.5 | 0 |
 | ss_cold | 0.149 | 0.44 | 31.0 | 0 |
-| ff_hot | 0.219 | 0.56 | 24.2 | 0 |
-| tt_r_low_c_high | 0.147 | 0.44 | 30.9 | 0 |
+| ff_hot | 0.221 | 0.56 | 24.2 | 0 |
+| tt_r_low_c_high | 0.161 | 0.44 | 30.9 | 0 |
 
-The two added gates come before the comparator in every netlist, so these are new mismatch
-draws, not the earlier runs' pairs again.
+At the default reltol, earlier the same night, the four runs had also made no wrong
+decision, with 0.163, 0.149, 0.219 and 0.147 mV sigma. The two added gates come before the
+comparator in every netlist, so these are new mismatch draws. With the new clock placed after
+the pairs instead, which keeps the crossing's draws, the wrong pair decided right at
+-0.75 mV at the default reltol.
