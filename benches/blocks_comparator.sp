@@ -39,6 +39,9 @@ xch inp inn q op on p1 p2 p2b calp calb lclk vbn vcmo vdd 0 channel
 
 * The preamplifier gates are still settling when the latch decides at ss_cold, so the step
 * is held to 1 ns: at 5 ns the trip point moves by up to 0.1 mV.
+* At the default reltol a latch with floating inputs can regenerate the wrong way, as in
+* the comparator bench, so the trip point is searched at 1e-4.
+.option reltol=1e-4
 .tran 1n {(settle + 5) * period + 235n} 0 1n
 .control
 let low = -1.6m

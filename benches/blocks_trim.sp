@@ -63,8 +63,10 @@ rhalf half_src half 1k
 * saved nodes
 .save v(outp) v(outn)
 
-* reltol 2e-3 saves a quarter of the run; against 1e-4 no step moves by more than 0.2 %
-.option klu reltol=2e-3
+* With the amplifiers extracted, reltol 2e-3 moved single steps of one draw by 0.8 mV and
+* failed the full-scale check. At 1e-3 the same draw reads every step within 0.03 mV of 1e-4,
+* for a fifth more run time; 5e-4 doubles it.
+.option klu reltol=1e-3
 .tran 1n {(settle + 8 * hold) * period + 110n} 0 20n
 .control
 * held output at codes 0, 32, 16, 8, 4, 2, 1, the half step and 63
