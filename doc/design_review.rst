@@ -3,7 +3,7 @@ Litaf design review
 
 The plan was reviewed before any circuit was designed, against the specification alone,
 and the first stage's circuits were reviewed again before the corner stage (R12 to R17). A
-second review of the plan added R18. Each finding below gives the failing case, its severity,
+second review of the plan added R18, and a review of the signed-off landing R19 to R24. Each finding below gives the failing case, its severity,
 the fix, and the run that covers it. Figures name their run and their view.
 
 The runs are ``signoff sim signoff/litaf.toml BENCH --corner C`` on the circuits of this
@@ -220,7 +220,10 @@ schematic. The crossings of the ranges are in ``doc/crossings.md``.
        scale; the draw fails where the six bits miss it by more than 2 %. The crossing's
        steps were the ``trim`` bench's tolerance (reltol 1e-3 let the held output wander by
        several tenths of a mV), and the bench now runs at 1e-4
-       (``doc/failures/trim-draw-summing-node-and-tolerance.md``).
+       (``doc/failures/trim-draw-summing-node-and-tolerance.md``). With the amplifiers
+       extracted, the draw deck's own reltol of 2e-3 failed that check in one draw of 200 at
+       tt (two steps 0.8 mV high), so it runs at 1e-3, which reads that draw within 0.03 mV
+       of 1e-4.
      - ``calibration`` bench at each corner (2026-12-23, 03:19 to 03:21, extracted array):
        the bits of every draw 0.37 to 1.14 % over full scale. ``trim`` bench at the crossings
        (``signoff sim benches/crossings/crossings.toml trim --corner C --samples 2``,
@@ -259,3 +262,47 @@ schematic. The crossings of the ranges are in ``doc/crossings.md``.
        0.161 mV at the crossing. The crossing's pair, rerun on the old netlist at 1e-4:
        every level right, trip point -0.31 mV.
 
+   * - R22
+     - The model was optimistic in the stopband: 40.99 dB at 600 kHz at tt against 40.64 dB
+       from the transistors, while the two agreed within 0.0005 dB at 200 kHz. The
+       stopband row is judged on the model.
+     - moderate
+     - The ``stop`` bench now runs the model beside the transistors and prints their
+       difference at 600 kHz (``model_delta_db``), held by the project's row
+       ``model_stop_agreement`` at 0.05 dB. Scratch runs with ideal and mixed switches
+       trace the gap to the right-plate switches' channel charge, which splits between the
+       summing node and the plate by the left-plate switch's signal-dependent on-resistance,
+       plus about 0.08 dB from array couplings and 0.06 dB from settling
+       (``doc/failures/model-stopband-gap.md``). Three attempts did not close it, so the row
+       stays open.
+     - ``stop``, ``edge`` and ``model`` runs of 2026-12-23 (03:22 to 03:41), extracted array
+       and amplifiers: 600 kHz differences 0.207, 0.363 and 0.189 dB (tt, ss_cold, ff_hot),
+       missed; at 200 kHz 0.005, 0.004 and 0.005 dB; at 100 kHz 0.011, 0.006 and 0.010 dB.
+   * - R23
+     - The OTA gain missed its 60 dB floor at the ff_hot_lv crossing (56.5 to 57.7 dB) and
+       its 70 dB aim at tt (65 dB).
+     - moderate
+     - The PMOS side limited the output resistance. Top sources 38/2 and PMOS cascodes
+       56/1.25 (twice for ``ota_sum``), the bias replica and vcp resistor to match, and 25 x
+       25 um load capacitors for the drawn fold-node wiring
+       (``doc/failures/ota-gain-below-aim.md``, ``doc/failures/ota-phase-margin-drawn.md``).
+     - ``ota`` runs of 2026-12-23, extracted OTAs: 70.2, 69.6 and 68.6 dB at tt, ss_cold and
+       ff_hot, 63.0 dB at ff_hot_lv; ``stability``: 67.7, 73.0 and 65.4 deg; ``passband`` power
+       0.947 mW at tt (runs of 03:22 to 03:41).
+   * - R24
+     - Smaller defects: the per-draw OTA deck held each CMFB static behind a behavioural
+       control path; the main job's table called every figure schematic; the ratio row
+       counted wiring only; a trim DAC comment counted 21 ladder units; the bias replica's
+       comments named the wrong current.
+     - minor
+     - ``benches/ota_cmfb.sp`` runs each amplifier in a capacitive stage twice, with its
+       CMFB clocked by ``clkdrv`` and held as in the per-draw deck, and prints the gain
+       difference. ``tools/response.tcl`` names the extracted cells from the configuration.
+       The ratio bench prints each ratio's error under 1 % per 100 um in x and in y from the
+       unit centres of the drawn cell. The comments are corrected; the replica sink stays
+       0.88 um wide, for the reason now in its comment.
+     - ``ota_cmfb`` at tt, ss_cold and ff_hot (2026-12-23, 03:22 to 03:41, extracted OTAs and
+       CMFB cells): clocked minus held -0.04, -0.02 and +0.05 dB for ``ota`` and -0.08,
+       -0.04 and +0.10 dB for ``ota_sum``, within 0.1 dB of gains near 70 dB, so the deck keeps
+       the held CMFB. Ratio bench, extracted array: every gradient error 0.000000 %, since
+       each group shares its half's centroid.

@@ -41,7 +41,12 @@ They never add up exactly. The common plates float on ph2, so the charge that th
 the array depends on the code, and the bits alone come to 0.65 mV (0.7 %) more than full
 scale at tt, 0.96 mV (1.1 %) at ss_cold and 0.45 mV (0.4 %) at ff_hot.
 
-The draw deck keeps reltol 2e-3 for its run time. Against reltol 1e-4 at tt the steps and
-the half step moved by at most 0.011 mV and full scale by 0.03 mV, and at ss_cold and ff_hot
-every step but the MSB by under 0.005 mV (the MSB by 0.1 mV at ff_hot). The `trim` bench,
+The draw deck first kept reltol 2e-3 for its run time. With the schematic amplifiers, against
+reltol 1e-4 at tt the steps and the half step moved by at most 0.011 mV and full scale by
+0.03 mV, and at ss_cold and ff_hot every step but the MSB by under 0.005 mV (the MSB by
+0.1 mV at ff_hot). With OTA4 and its CMFB extracted, a 200-draw calibration run at tt
+(`signoff sim signoff/litaf.toml calibration --corner tt --samples 200`, 2026-12-23) lost
+draw 91 to the full-scale check: its bits 1 and 0 read 3.82 and 2.38 mV where the same deck
+at 1e-4 reads 3.05 and 1.53 mV. At 1e-3 that draw reads every step within 0.03 mV of 1e-4,
+in 18 s against 16 s at 2e-3 and 34 s at 5e-4 (one thread, alone), so the deck runs at 1e-3. The `trim` bench,
 which reads each code once and is not run per draw, now runs at reltol 1e-4.
