@@ -7,27 +7,7 @@
 # of capacitors at the top. The p half of the cell (ap, bp, outp) is on the left and the n
 # half is its mirror image on the right; am, bm, cmc and vcmr sit on the axis.
 
-proc um {value} {
-    return [expr {round($value * 200)}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
-        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-# a contact of the given size centred on (x, y), with its two metals around it
-proc via {layer size x y lower upper} {
-    set half [expr {$size / 2.0}]
-    set pad [expr {$half + 0.1}]
-    rect $lower [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect $upper [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via2 {x y} { via via2 0.28 $x $y m2 m3 }
-proc via3 {x y} { via via3 0.32 $x $y m3 m4 }
+source [file join [file dirname [info script]] draw.tcl]
 
 # via1 onto a vertical metal 1 strip: the metals reach past the cut along the strip only
 proc via1 {x y} {
