@@ -13,7 +13,8 @@ reset: a second feedback capacitor takes away last sample's charge, so its virtu
 put and its output is held from the fall of ph2 through ph1, when the ADC samples it.
 
 Every part of the specification is built: the whole filter on transistors at the three
-corners with the coefficient array drawn in Magic and extracted, a real-number SystemVerilog
+corners with the coefficient array, both OTA cells and both CMFB cells drawn in Magic
+and extracted, a real-number SystemVerilog
 model fed by block runs at each corner, the calibration sequencer `litaf_cal` in
 SystemVerilog through the stock OpenROAD flow, the calibration over 200 mismatch draws at
 each corner, and a recorded power-up calibration of the whole circuit on transistors. The
@@ -43,151 +44,128 @@ switched-capacitor common-mode feedback cell (`cmfb`, `cmfb_sum`), referenced to
 sink gate voltage at which a quarter-scale replica of an OTA half sits at vcmo, so the output
 common mode follows the corners.
 
-The array is 220 units of 5 x 5 um cap_mim_m3_1 from the kit's Magic generator (81 a side
-and a ring of 58 dummies), in common centroid, with the n half mirroring the p half. Every
-virtual-ground wire runs on metal 4 over a metal 3 vss plane, between vss lines.
+## Layout
+
+Five cells are drawn by short Magic Tcl scripts under `layout/`, from the kit's own device
+generators with straight wires, and every bench simulates them extracted (capacitance only)
+in the same run: `caparray`, `ota`, `ota_sum`, `cmfb` and `cmfb_sum`. The other blocks are
+still schematics with estimated wire loads.
+
+The array is 220 units of 5 x 5 um cap_mim_m3_1 (81 a side and a ring of 58 dummies), in
+common centroid, with the n half mirroring the p half. Every virtual-ground wire runs on
+metal 4 over a metal 3 vss plane, between vss lines.
+
+Both OTAs are built from single-finger transistors in rows, each row in its own tap ring
+between dummies. Every row alternates the two sides' fingers, and the input pair and the top
+sources take two rows in opposite order, so each pair shares its centroid. Side 1 nets run to
+metal 3 trunks on the left and side 2 nets to the mirrored trunks on the right, so the fold
+nodes and outputs of both sides see the same length and neighbours. `ota_sum` has twice the
+fingers of `ota` and no load capacitors.
+
+In the CMFB cells each transmission gate stands in a column, its n half in a row inside a
+substrate-tap ring and its p half in a row inside a well-tap ring, each row with its two clock
+buses. The six MIM capacitors sit in one row on top, from the axis out Cs of bank a, Cs of
+bank b and Cc, so the Cs bottom plates get the shortest wiring, and the n half mirrors the p
+half.
+
+`signoff/caparray.toml` and `signoff/amplifiers.toml` check each drawn cell (DRC in Magic and
+KLayout, LVS, extraction) and hold one row on each cell alone, from its extracted view at
+every corner:
+
+| Cell | Row | tt | ss_cold | ff_hot | Limit | Area (um2) |
+|---|---|---|---|---|---|---|
+| `caparray` | worst coefficient ratio error, wiring counted | 0.037 | | | at most 0.2 % | 63551 |
+| `ota` | least DC gain over +-0.26 V a side | 70.2 | 69.6 | 68.6 | at least 60 dB | 11379 |
+| `ota_sum` | least DC gain over +-0.26 V a side | 70.2 | 69.6 | 68.6 | at least 60 dB | 13886 |
+| `cmfb` | output common mode of an `ota` stage it holds, off vcmo | 13.1 | 12.0 | 12.6 | at most 20 mV | 939 |
+| `cmfb_sum` | the same for an `ota_sum` stage | 12.3 | 11.3 | 12.5 | at most 20 mV | 1304 |
+
+The ratio row comes from the extracted netlist and needs no corner. Beside it the ratio
+bench prints each ratio's error under a gradient of 1 % per 100 um in x and in y, from the
+unit centres of the drawn cell: 0.000000 % for every ratio, since every group shares its
+half's centroid. The rows are from the sign-off run below (`SIGNOFF PASS caparray` and
+`SIGNOFF PASS amplifiers`), with the benches `tools/ratios.tcl`, `benches/ota_drawn.sp` and
+`benches/cmfb.sp`. The extracted wiring adds 880 fF to `ota`, 1268 fF to `ota_sum`, 96 fF
+to `cmfb` and 112 fF to `cmfb_sum`.
 
 ![caparray layout](doc/caparray.png)
 
-Both OTAs are drawn from the kit's single-finger transistors in rows, each row in its own tap
-ring between dummies. Every row alternates the two sides' fingers, and the input pair and the
-top sources take two rows in opposite order, so each pair shares its centroid. Side 1 nets run
-to metal 3 trunks on the left and side 2 nets to the mirrored trunks on the right, so the fold
-nodes and outputs of both sides have the same length and neighbours. `ota_sum` has twice the
-fingers of `ota` and no load capacitors. `signoff/amplifiers.toml` checks both (DRC in Magic
-and KLayout, LVS, and the least DC gain of each extracted cell over +-0.26 V a side).
-
 ![ota layout](doc/ota.png)
-
-The two CMFB cells are drawn the same way (`layout/cmfb.tcl` and `layout/cmfb_sum.tcl`, both on
-`layout/cmfb_cell.tcl`). Each transmission gate stands in a column, with its n half in a row
-inside a substrate-tap ring at the bottom and its p half in a row inside a well-tap ring above,
-and each row has its two clock buses inside its ring. The channel between the rows holds one
-metal 3 track a net, crossed by the gates' straps on metal 2. The six MIM capacitors sit in one
-row on top, from the axis out Cs of bank a, Cs of bank b and Cc, so the Cs bottom plates (am,
-bm) get the shortest wiring. Their stray capacitance enlarges the output common-mode error by
-its ratio to Cs (a 10 mV error with 10 % stray reads 11 mV), while stray on cmc leaves it
-unchanged. The n half (an, bn, outn) is the mirror image of the p half.
-`signoff/amplifiers.toml` checks both cells and their own bench, `benches/cmfb.sp`. There an
-`ota` and an `ota_sum` stage, each held only by its extracted CMFB clocked at 4 MHz through
-`clkdrv`, start with Cc about vcmr off its charge, and the output common mode is read against
-vcmo at the end of each phase.
-
-| Parameter | `cmfb` tt / ss_cold / ff_hot | `cmfb_sum` tt / ss_cold / ff_hot | Unit | Limit |
-|---|---|---|---|---|
-| Output common mode less vcmo, worst of cycles 51 to 60 | -11.7 / -9.0 / -13.1 | -11.0 / -8.4 / -13.0 | mV | at most 20 in magnitude |
-| Same, from the schematic | -10.0 / -7.9 / -10.7 | -10.1 / -7.8 / -12.1 | mV | |
-| Cycles until within 20 mV | 5 / 5 / 5 | 5 / 5 / 5 | cycles | |
-| Area | 939 | 1304 | um2 | |
-| Extracted wiring capacitance | 96.3 | 111.9 | fF | |
-
-These are from `signoff run signoff/amplifiers.toml` on 2026-12-23 at 02:15 (`SIGNOFF PASS
-amplifiers`: DRC in Magic and KLayout, LVS, extraction and both rows) and, for the schematic,
-from `signoff sim signoff/amplifiers.toml cmfb --corner C --schematic` at 02:18. The stray
-capacitance on am and bm makes the drawn cells 1 to 2 mV worse. The whole filter was run again
-with both cells extracted, every other block as in the table below
-(`signoff sim signoff/litaf.toml stability --corner C` and `... startup --corner C`, between
-01:58 and 02:25):
-
-| Parameter | tt | ss_cold | ff_hot | Unit | Schematic cells: min, tt, max |
-|---|---|---|---|---|---|
-| Phase margin, common mode, worst of 8 loops | 89.9 | 88.5 | 90.1 | deg | 88.3, 89.9, 90.1 |
-| Phase margin, differential, worst of 8 loops | 76.1 | 80.7 | 72.7 | deg | 72.6, 76.0, 80.5 |
-| Start-up after the 10 us ramp, 20 mV band | 9 | 6 | 7 | cycles | 6, 8, 8 |
-| Output common modes less vcmo, end of the record | -11.5 to -8.3 | -9.8 to -7.3 | -7.7 to -2.5 | mV | |
 
 ![cmfb layout](doc/cmfb.png)
 
 ## Results
 
-Every whole-filter figure is from the transistor schematic with the coefficient array
-extracted from its layout (capacitance only) in the same run ("extracted array"); the other
-blocks carry estimated wire loads. Block figures are schematic. Model figures are from the
-real-number model with the extracted array's capacitors and the blocks simulated at that
-corner. Min and max are over the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C). The runs, on 2026-12-22 unless
-stated:
+Whole-filter figures are from the transistor netlists with `caparray`, `ota`, `ota_sum`,
+`cmfb` and `cmfb_sum` extracted from their layouts (capacitance only) in the same run, and
+every other block schematic with estimated wire loads ("extracted array and amplifiers").
+Block figures name their own view. Model figures are from the real-number model with the
+extracted array's capacitors and the blocks simulated at that corner. Min and max are over
+the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and
+ff_hot (1.98 V, 125 C, low R and C). The runs, all on 2026-12-23:
 
-- "corner runs": `signoff sim signoff/litaf.toml BENCH --corner C` between 18:10 and 18:40,
-  block benches with two seeded mismatch draws (`--samples 2`), each with many instances. The
-  circuits have not changed since, but for the latch clock in `clkdrv` (two NOR gates more,
-  2026-12-23), which the whole-filter benches have not been run with; the passband, edge and
-  stop benches, run again between 22:01 and 22:10 for the response plot, gave the same
-  figures;
-- "latch clock runs": the `trim` bench at each corner with `--samples 2`, 2026-12-23 between
-  02:39 and 02:45, and the `comparator` bench between 03:19 and 04:11, with the latch clocked
-  once a cycle and both benches at reltol 1e-4. The two added gates come before the blocks in every netlist, so
-  every mismatch draw differs from the corner runs';
-- "model runs": `signoff sim signoff/litaf.toml model --corner C`, about 22:15;
-- "calibration runs": `signoff sim signoff/litaf.toml calibration --corner C --samples 200`,
-  between 22:36 and 23:00, 200 seeded mismatch draws at each corner, each draw's blocks on
+- "sign-off run": `bash .ci/run` on a clean clone with an empty HOME, started at 04:16 on
+  the last circuit change. It ran `signoff run` on the three configurations: `SIGNOFF PASS
+  caparray`, `SIGNOFF PASS amplifiers`, and `SIGNOFF OPEN litaf` with 20 of 20 rows of the
+  specification met and the project's own 600 kHz agreement row open (`signoff/pending`).
+  Its calibration rows ran 200 seeded mismatch draws at each corner, each draw's blocks on
   transistors and then the model with the sequencer's RTL;
-- "power-up runs": `make powerup` at tt, 21:48, and the same deck at ss_cold, 22:41
-  (`doc/powerup.md`);
-- "sequencer and flow runs": `signoff sim signoff/litaf.toml sequencer` and `... flow`, about
-  21:25;
-- "sign-off run": `signoff run` inside `bash .ci/run` on a clean clone, started at 23:29
-  (`SIGNOFF PASS caparray` and `SIGNOFF PASS litaf`, 20 of 20 rows and the 3 planted faults
-  of litaf, 200 tests passed, 21 min 21 s on 8 cores). Every row figure it printed equals the
-  runs above, and its five mismatch draws of the passband bench equal those of the
-  previous stage's sign-off run (19:51).
+- "corner runs": `signoff sim signoff/litaf.toml BENCH --corner C` between 03:22 and 03:41,
+  on the same circuits but for the latch-clock flag in `clkdrv`, which only acts in
+  calibration;
+- "block runs": the `comparator` and `trim` benches at each corner after the latch-clock
+  change (about 02:30 to 03:20);
+- "power-up runs": `make powerup` on 2026-12-22 at tt and ss_cold, on the circuits before
+  this stage's OTA and latch-clock changes. They were not run again (`doc/powerup.md`).
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run, view |
 |---|---|---|---|---|---|---|
-| Gain at 100 kHz, 1 Vpp | -0.313 | -0.309 | -0.304 | dB | -0.5 to 0.5 | corner runs, passband, extracted array |
-| Gain at 100 kHz, 5 mismatch draws at tt | -0.314 | | -0.304 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array |
-| Gain at 200 kHz | -0.173 | -0.168 | -0.158 | dB | -0.5 to 0.5 | corner runs, edge, extracted array |
-| Attenuation at 600 kHz | 40.49 | 40.64 | 40.70 | dB | at least 37 | corner runs, stop, extracted array |
-| Passband ripple, DC to 200 kHz | 0.2761 | 0.2761 | 0.2762 | dB | at most 0.5 | model runs |
-| Least attenuation, 600 kHz to 2 MHz | 40.963 | 40.967 | 40.983 | dB | at least 37 (stretch 40) | model runs |
-| Model minus transistors at 200 kHz | 0.000003 | 0.00044 | 0.0079 | dB | at most 0.2 | tone runs, edge, model and extracted array |
-| THD, 1 Vpp at 100 kHz | -84.2 | -84.0 | -79.2 | dB | at most -60 | corner runs, passband, extracted array |
-| Supply power | 0.853 | 0.958 | 1.096 | mW | at most 1.5 at tt | corner runs, passband, extracted array |
-| Phase margin, differential, worst of 8 loops | 72.6 | 76.0 | 80.5 | deg | at least 60 | corner runs, stability, extracted array |
-| Phase margin, common mode, worst of 8 loops | 88.3 | 89.9 | 90.1 | deg | at least 45 | corner runs, stability, extracted array |
-| Start-up after the 10 us ramp, 20 mV band | 6 | 8 | 8 | cycles | at most 100 | corner runs, startup, extracted array |
-| In-band SNR against 1 Vpp, estimate | 65.3 | 66.8 | 68.0 | dB | stretch, no limit | corner runs, noise, extracted array |
-| Whole-filter trim step at tt, codes 0 to 63 | | 1.484 | | mV | 1.5 at 1.8 V | corner run, trim_step, extracted array |
-| Output offset before calibration, 10 draws at tt | -11.3 | 6.3 sigma | +7.6 | mV | trim range | `signoff sim ... offset --corner tt --samples 10`, extracted array |
-| Output offset before calibration, worst of 200 draws | 17.75 | 17.84 | 19.10 | mV | at most 47 (stretch) | calibration runs, model |
-| Output offset after calibration, worst of 200 draws | 1.13 | 1.45 | 1.45 | mV | at most 3 | calibration runs, model with the RTL |
-| Calibration time, every draw | 328 | 328 | 328 | cycles | at most 512 | calibration runs, model with the RTL |
-| Power-up calibration on transistors, offset left | -0.64 | +0.70 | | mV | at most 3 | power-up runs at ss_cold and tt, extracted array |
-| Sequencer bench: failures, unknown outputs after reset | | 0, 0 | | | 0 | sequencer run, RTL in Icarus |
-| Sequencer flow: violations, setup and hold slack | | 0, 46.3, 0.233 | | -, ns, ns | 0, at least 0 | flow run, sky130hd, slow and fast with 5 % derate |
-| Worst coefficient ratio error | | 0.037 | | % | at most 0.2 | `signoff run signoff/caparray.toml`, extracted |
-| OTA DC gain over +-0.26 V a side, `ota` | 68.6 | 70.2 | 70.2 | dB | at least 60 | ota runs of 2026-12-23, ota, extracted OTA (`doc/failures/ota-gain-below-aim.md`) |
-| OTA DC gain over +-0.26 V a side, `ota_sum` | 68.6 | 70.2 | 70.2 | dB | at least 60 | ota runs of 2026-12-23, ota, extracted OTA |
-| OTA input offset, `ota` / `ota_sum`, sigma | 1.92 / 1.55 | 2.0 / 1.6 | 2.16 / 1.73 | mV | | corner runs, ota, schematic |
-| Comparator input offset, sigma of 64 pairs | 0.149 | 0.161 | 0.221 | mV | at most 0.3 (plan) | latch clock runs, comparator, schematic |
-| Comparator wrong decisions at +-0.75 mV or more | 0 | 0 | 0 | of 1408 | 0 | latch clock runs, comparator, schematic |
-| Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.62 | mV | 1.5 at 1.8 V | latch clock runs, trim, extracted array |
-| Trim step, codes 31 to 32 | 1.22 | 1.41 | 1.57 | mV | | latch clock runs, trim, extracted array |
-| Half step over the middle step | 0.51 | 0.52 | 0.55 | | 0.5 | latch clock runs, trim, extracted array |
-| Trim range | +-42.7 | +-47.0 | +-51.0 | mV | +-47 at 1.8 V | latch clock runs, trim, extracted array |
+| Gain at 100 kHz, 1 Vpp | -0.302 | -0.299 | -0.293 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array and amplifiers |
+| Gain at 100 kHz, 5 mismatch draws at tt | -0.302 | | -0.291 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array and amplifiers |
+| Gain at 200 kHz | -0.162 | -0.156 | -0.146 | dB | -0.5 to 0.5 | sign-off run, edge, extracted array and amplifiers |
+| Attenuation at 600 kHz | 40.57 | 40.72 | 40.77 | dB | at least 37 | sign-off run, stop, extracted array and amplifiers |
+| Passband ripple, DC to 200 kHz | 0.2756 | 0.2757 | 0.2758 | dB | at most 0.5 | sign-off run, model |
+| Least attenuation, 600 kHz to 2 MHz | 40.915 | 40.919 | 40.937 | dB | at least 37 (stretch 40) | sign-off run, model |
+| Model minus transistors at 200 kHz | 0.0041 | 0.0052 | 0.0052 | dB | at most 0.2 | sign-off run, edge, model and extracted array and amplifiers |
+| Model minus transistors at 600 kHz | 0.189 | 0.210 | 0.364 | dB | at most 0.05 (the project's row, open) | sign-off run, stop, model and extracted array and amplifiers |
+| Model minus transistors at 100 kHz | 0.006 | 0.011 | 0.011 | dB | | corner runs, model against passband |
+| THD, 1 Vpp at 100 kHz | -83.4 | -83.4 | -75.2 | dB | at most -60 | sign-off run, passband, extracted array and amplifiers |
+| Supply power | 0.841 | 0.948 | 1.090 | mW | at most 1.5 at tt | sign-off run (tt) and corner runs, passband, extracted array and amplifiers |
+| Phase margin, differential, worst of 8 loops | 65.4 | 67.7 | 73.0 | deg | at least 60 | sign-off run, stability, extracted array and amplifiers |
+| Phase margin, common mode, worst of 8 loops | 87.7 | 89.6 | 89.8 | deg | at least 45 | sign-off run, stability, extracted array and amplifiers |
+| Start-up after the 10 us ramp, 20 mV band | 7 | 10 | 10 | cycles | at most 100 | sign-off run, startup, extracted array and amplifiers |
+| In-band SNR against 1 Vpp, estimate | 65.3 | 66.8 | 67.9 | dB | stretch, no limit | sign-off run, noise, extracted array and amplifiers |
+| Output offset before calibration, worst of 200 draws | 14.66 | 14.66 | 15.02 | mV | at most 47 (stretch) | sign-off run, model |
+| Output offset before calibration, sigma of 200 draws | 5.07 | 5.07 | 5.17 | mV | | sign-off run, model |
+| Output offset after calibration, worst of 200 draws | 1.26 | 1.74 | 1.74 | mV | at most 3 | sign-off run, model with the RTL |
+| Comparator decision noise referred to the output, estimate | 0.53 | 0.55 | 0.66 | mV rms | | sign-off run, calibration, `.noise` of each draw |
+| Calibration time, every draw | 328 | 328 | 328 | cycles | at most 512 | sign-off run, model with the RTL |
+| Power-up calibration on transistors, offset left | -0.64 | +0.70 | | mV | at most 3 | power-up runs of 2026-12-22 at ss_cold and tt, circuits before this stage |
+| Sequencer bench: failures, unknown outputs after reset | | 0, 0 | | | 0 | sign-off run, RTL in Icarus |
+| Sequencer flow: violations, setup and hold slack | | 0, 46.3, 0.233 | | -, ns, ns | 0, at least 0 | sign-off run, sky130hd, slow and fast with 5 % derate |
+| OTA DC gain over +-0.26 V a side, `ota` and `ota_sum` | 68.6 | 70.2 | 70.2 | dB | at least 60 | sign-off run, amplifiers, extracted OTA |
+| OTA DC gain with the clocked CMFB less the held one | -0.08 | -0.04 | +0.10 | dB | | corner runs, ota_cmfb, extracted OTA and CMFB |
+| Comparator input offset, sigma of 64 pairs | 0.149 | 0.161 | 0.221 | mV | at most 0.3 (plan) | block runs, comparator, schematic |
+| Comparator wrong decisions at half a trim step or more | 0 | 0 | 0 | of 1408 | 0 | block runs, comparator, schematic |
+| Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.62 | mV | 1.5 at 1.8 V | block runs, trim, extracted array |
+| Trim range | +-42.7 | +-47.0 | +-51.0 | mV | +-47 at 1.8 V | block runs, trim, extracted array |
 
-The power and trim rows run from ss_cold to ff_hot as the supply does. The middle trim step is a few percent short of the
-mean because the ladder taps' load changes with the code (`doc/failures/trim-mid-step-compression.md`).
-The first stage's comparator figure (a correct decision at +-0.72 mV) came from a run
-without mismatch; the comparator figures above are over 64 pairs with mismatch at each
-corner, and every pair's 22 decisions at half a step or more from its input's zero. The
-crossings of the ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, and skewed
-passives) are in `doc/crossings.md`: the filter's rows held at all six, and one block figure
-that missed there is listed in `signoff/pending` (the OTA gain at ff_hot_lv). A wrong
-comparator decision and a short trim step found there were mended. The calibration runs
-predate the latch clock, the 30-cycle trim deck and the decision noise estimate (0.55 to
-0.65 mV rms over the corners, `doc/failures/comparator-decision-noise-stated.md`), which
-they took as a stated 0.6 mV.
+The power and trim rows run from ss_cold to ff_hot as the supply does; power at ss_cold and
+ff_hot is from the corner runs, since the sign-off run measures it at tt only. THD moved by
+up to 5.8 dB between the corner runs and the sign-off run, whose netlists differ only by
+the two gates of the latch-clock flag: at that level it follows the integration, as design
+review R17 found. The model's 600 kHz miss is explained in
+`doc/failures/model-stopband-gap.md`. The crossings of the ranges are in `doc/crossings.md`:
+the OTA gain at ff_hot_lv now reads 63.0 dB (schematic OTAs, no mismatch), and the
+comparator and trim findings there were the benches' tolerance, not the circuits.
 
-One passband run (161 cycles) at tt takes 91 s on one thread on this project's machine
-(`signoff sim signoff/litaf.toml passband --corner tt`, with other runs sharing it), against
-182 s before KLU and the 10 ns internal step cap. One calibration draw takes about 14 s on
-one thread (0.7 s for the amplifier deck, 2.4 s for the comparator, 9.2 s for the trim DAC,
-1.1 to 1.4 s for the decision noise, and under a second for the model with the RTL in
-Icarus; `signoff sim signoff/litaf.toml calibration --corner tt --samples 4`, 2026-12-23 at
-03:19), against a budget of 10 s. The trim deck runs 30 cycles where it ran 14
-(`doc/failures/trim-draw-summing-node-and-tolerance.md`), so the 600 draws of a sign-off run
-now take about 140 core-minutes. The model's full sweep takes 5.5 s.
+The sign-off run took 55 min 41 s on 8 cores (226 tests passed, the 4 planted faults
+caught), against the 30 minutes aimed at; most of it is the 600 calibration draws. One
+passband run (161 cycles) at tt takes about 3 minutes on one thread with the amplifiers extracted (three runs sharing the machine). One
+calibration draw takes about 26 s on one thread (8 draws at a time), against a budget of
+10 s: about 2 s for the amplifier deck, 4 s for the comparator at reltol 1e-4, 18 s for the
+trim DAC's 30 cycles with OTA4 and its CMFB extracted, 2 s for the noise deck and under a
+second for the model with the RTL in Icarus. Both budgets are listed in `signoff/pending`.
 
 ## Signals
 
@@ -209,8 +187,8 @@ Two commands do everything on a fresh machine of this project's kind:
 
 ```
 make          # the passband, edge and stop benches at typical, and a small response table
-make check    # the tests, the drawn array, `signoff run` on signoff/caparray.toml and
-              # signoff/litaf.toml, then the open items
+make check    # the tests, the drawn cells, `signoff run` on signoff/caparray.toml,
+              # signoff/amplifiers.toml and signoff/litaf.toml, then the open items
 ```
 
 `bash .ci/run` installs what the project uses (make, Tcl, tcllib and gnuplot from Debian) and
@@ -219,12 +197,12 @@ ngspice 45 with d_cosim, Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD and
 the OpenROAD flow scripts under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. `signoff`
 is the project's sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed
 off. A row of signoff's own (a key with a colon) left in `signoff/pending` makes the run end
-with `SIGNOFF OPEN`. The findings left there now are the project's own, from the crossings
-of the ranges outside the sign-off corners; `make check` prints them after the verdicts.
+with `SIGNOFF OPEN`, as the project's own row on the model's agreement at 600 kHz does now;
+`make check` prints the list after the verdicts.
 
 While designing, run one bench at one corner:
 `signoff sim signoff/litaf.toml passband --corner tt` (or `make bench BENCH=stability CORNER=ss_cold`),
-after `make layout` has drawn the array into `build/layout`. Other targets:
+after `make layout` has drawn the cells into `build/layout`. Other targets:
 
 | Target | What it does |
 |---|---|
@@ -234,7 +212,7 @@ after `make layout` has drawn the array into `build/layout`. Other targets:
 | `make powerup` | the recorded power-up calibration, outside CI (about 9 minutes) |
 | `make crossings` | the crossings of the ranges, outside CI (about half an hour on 8 cores) |
 | `make plots` | the model, the tone benches and 200 calibration draws at each corner into `build/plots`, then `doc/response.png` and `doc/calibration.png` (`make plots-draw` draws from runs already there) |
-| `make picture` | a picture of each drawn cell: `doc/caparray.png`, `doc/cmfb.png`, `doc/cmfb_sum.png` |
+| `make picture` | a picture of each drawn cell: `doc/caparray.png`, `doc/ota.png`, `doc/ota_sum.png`, `doc/cmfb.png`, `doc/cmfb_sum.png` |
 
 ## Repository
 
@@ -245,7 +223,7 @@ after `make layout` has drawn the array into `build/layout`. Other targets:
 | `model/` | the real-number model of the filter, its sweep, its calibration top and a DC check bench |
 | `benches/` | plain ngspice decks: the whole-filter benches with their shared fixture, the block benches, the per-draw block decks (`blocks_*.sp`), the sequencer's testbench, the recorded power-up run, and `crossings/` |
 | `flow/` | the sequencer's flow configuration, constraints and script |
-| `layout/` | the Magic Tcl scripts that draw `caparray`, `cmfb` and `cmfb_sum`, and the KLayout script of their pictures |
+| `layout/` | the Magic Tcl scripts that draw `caparray`, `ota`, `ota_sum`, `cmfb` and `cmfb_sum`, and the KLayout script of their pictures |
 | `tools/` | the measurements and bench drivers (tone fit, phase margin, start-up settling, noise estimate, array ratios, deck runner, model, calibration, sequencer, power-up record, plots), the crossings table and the netlist generators |
 | `tests/` | tcltest suites of the measurements, their input records in `cases/`, planted faults in `faults/` |
 | `signoff/` | the filter's configuration with its locked limits, the configurations of the array and of the drawn amplifier cells, and the open items |

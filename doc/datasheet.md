@@ -71,61 +71,65 @@ decision, so through ph2, when the sequencer samples it.
 
 ## Key parameters
 
-Transistor figures are from the whole filter on transistors (schematic blocks with
-estimated wire loads) with the coefficient array extracted from its layout, capacitance only,
-in the same run ("extracted array"). Model figures are from the real-number model
-(`model/litaf_model.sv`) with the extracted array's capacitors and the amplifiers, comparator
-and trim DAC simulated at that corner. Min and max are over the three corners: tt (1.8 V,
-27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 125 C, low R and C).
+Transistor figures are from the whole filter on transistors with the coefficient array, both
+OTA cells and both CMFB cells extracted from their layouts (capacitance only) in the same run,
+and the other blocks schematic with estimated wire loads ("extracted array and amplifiers").
+Model figures are from the real-number model (`model/litaf_model.sv`) with the extracted
+array's capacitors and the amplifiers, comparator, noise and trim DAC simulated at that
+corner. Min and max are over the three corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
+high R and C) and ff_hot (1.98 V, 125 C, low R and C).
 
-Runs:
-- corner runs: `signoff sim signoff/litaf.toml BENCH --corner C`, 2026-12-22 between 18:10
-  and 18:40; tone runs: the passband, edge and stop benches again at each corner between
-  22:01 and 22:10, which gave the same figures (the response plot's points);
-- model runs: `signoff sim signoff/litaf.toml model --corner C`, 2026-12-22 about 22:15;
-- calibration runs: `signoff sim signoff/litaf.toml calibration --corner C --samples 200`,
-  2026-12-22 between 22:36 and 23:00, 200 seeded mismatch draws at each corner;
-- power-up runs: `make powerup` at tt, 2026-12-22 at 21:48, and the same deck at ss_cold at
-  22:41 (`doc/powerup.md`);
-- flow run: `signoff sim signoff/litaf.toml flow`, 2026-12-22 about 21:25;
-- latch clock runs: the `trim` and `comparator` benches at each corner with `--samples 2`,
-  2026-12-23 between 02:39 and 04:11, after the latch was clocked once a cycle (its two
-  added gates give every mismatch draw anew), both at reltol 1e-4.
+Runs, all on 2026-12-23 unless named:
+- sign-off run: `bash .ci/run` on a clean clone, started at 04:16, which ran `signoff run` on
+  `signoff/caparray.toml`, `signoff/amplifiers.toml` and `signoff/litaf.toml`, with 200
+  seeded mismatch draws at each corner for the calibration rows;
+- corner runs: `signoff sim signoff/litaf.toml BENCH --corner C` between 03:22 and 03:41,
+  the same circuits but for the latch-clock flag in `clkdrv`, which acts only in calibration;
+- block runs: the `comparator` and `trim` benches at each corner after the latch-clock
+  change, about 02:30 to 03:20;
+- power-up runs: `make powerup` on 2026-12-22 at tt and ss_cold, on the circuits before the
+  OTA and latch-clock changes of 2026-12-23 (`doc/powerup.md`), not run again.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run, view |
 |---|---|---|---|---|---|---|
-| Gain at 100 kHz, 1 Vpp | -0.313 | -0.309 | -0.304 | dB | -0.5 to 0.5 | tone runs, extracted array |
-| Gain at 200 kHz | -0.173 | -0.168 | -0.158 | dB | -0.5 to 0.5 | tone runs, extracted array |
-| Attenuation at 600 kHz | 40.49 | 40.64 | 40.70 | dB | at least 37 | tone runs, extracted array |
-| Passband ripple, DC to 200 kHz | 0.2761 | 0.2761 | 0.2762 | dB | at most 0.5 | model runs |
-| Least attenuation, 600 kHz to 2 MHz | 40.963 | 40.967 | 40.983 | dB | at least 37 (40 stretch) | model runs |
-| Model minus transistors at 200 kHz | 0.000003 | 0.00044 | 0.0079 | dB | at most 0.2 | edge bench, model and extracted array |
-| THD, 1 Vpp at 100 kHz | -84.2 | -84.0 | -79.2 | dB | at most -60 | tone runs, extracted array |
-| Supply power | 0.853 | 0.958 | 1.096 | mW | at most 1.5 at tt | tone runs, extracted array |
-| In-band SNR against 1 Vpp, estimate | 65.3 | 66.8 | 68.0 | dB | stretch, no limit | corner runs, noise, extracted array |
-| Phase margin, differential, worst of 8 loops | 72.6 | 76.0 | 80.5 | deg | at least 60 | corner runs, stability, extracted array |
-| Phase margin, common mode, worst of 8 loops | 88.3 | 89.9 | 90.1 | deg | at least 45 | corner runs, stability, extracted array |
-| Start-up after a 10 us supply ramp, 20 mV band | 6 | 8 | 8 | cycles | at most 100 | corner runs, startup, extracted array |
-| Output offset before calibration, worst of 200 draws | 17.75 | 17.84 | 19.10 | mV | inside the trim range (stretch row 47) | calibration runs, model |
-| Output offset before calibration, sigma of 200 draws | 6.78 | 6.94 | 7.33 | mV | | calibration runs, model |
-| Output offset after calibration, worst of 200 draws | 1.13 | 1.45 | 1.45 | mV | at most 3 | calibration runs, model with the RTL |
-| Calibration time, every draw | 328 | 328 | 328 | cycles | at most 512 | calibration runs, model with the RTL |
-| Offset left by a power-up calibration on transistors, 328 cycles | -0.64 | +0.70 | | mV | at most 3 | power-up runs at ss_cold and tt, extracted array with the RTL |
-| Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.62 | mV | 1.5 at 1.8 V | latch clock runs, trim, extracted array |
-| Trim range | +-42.7 | +-47.0 | +-51.0 | mV | +-47 at 1.8 V | latch clock runs, trim, extracted array |
-| Comparator input offset, sigma of 64 pairs | 0.149 | 0.161 | 0.221 | mV | at most 0.3 (plan) | latch clock runs, comparator, schematic |
-| OTA DC gain over +-0.26 V a side | 68.6 | 70.2 | 70.2 | dB | at least 60 (plan) | ota runs of 2026-12-23, ota, extracted OTA |
-| Sequencer setup and hold slack, slow and fast, 5 % derate | | 46.3 / 0.233 | | ns | at least 0 | flow run, sky130hd, routed |
+| Gain at 100 kHz, 1 Vpp | -0.302 | -0.299 | -0.293 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array and amplifiers |
+| Gain at 100 kHz, 5 mismatch draws at tt | -0.302 | | -0.291 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array and amplifiers |
+| Gain at 200 kHz | -0.162 | -0.156 | -0.146 | dB | -0.5 to 0.5 | sign-off run, edge, extracted array and amplifiers |
+| Attenuation at 600 kHz | 40.57 | 40.72 | 40.77 | dB | at least 37 | sign-off run, stop, extracted array and amplifiers |
+| Passband ripple, DC to 200 kHz | 0.2756 | 0.2757 | 0.2758 | dB | at most 0.5 | sign-off run, model |
+| Least attenuation, 600 kHz to 2 MHz | 40.915 | 40.919 | 40.937 | dB | at least 37 (stretch 40) | sign-off run, model |
+| Model minus transistors at 200 kHz | 0.0041 | 0.0052 | 0.0052 | dB | at most 0.2 | sign-off run, edge, model and extracted array and amplifiers |
+| Model minus transistors at 600 kHz | 0.189 | 0.210 | 0.364 | dB | at most 0.05 (the project's row, open) | sign-off run, stop, model and extracted array and amplifiers |
+| THD, 1 Vpp at 100 kHz | -83.4 | -83.4 | -75.2 | dB | at most -60 | sign-off run, passband, extracted array and amplifiers |
+| Supply power | 0.841 | 0.948 | 1.090 | mW | at most 1.5 at tt | sign-off run (tt) and corner runs, passband, extracted array and amplifiers |
+| Phase margin, differential, worst of 8 loops | 65.4 | 67.7 | 73.0 | deg | at least 60 | sign-off run, stability, extracted array and amplifiers |
+| Phase margin, common mode, worst of 8 loops | 87.7 | 89.6 | 89.8 | deg | at least 45 | sign-off run, stability, extracted array and amplifiers |
+| Start-up after the 10 us ramp, 20 mV band | 7 | 10 | 10 | cycles | at most 100 | sign-off run, startup, extracted array and amplifiers |
+| In-band SNR against 1 Vpp, estimate | 65.3 | 66.8 | 67.9 | dB | stretch, no limit | sign-off run, noise, extracted array and amplifiers |
+| Output offset before calibration, worst of 200 draws | 14.66 | 14.66 | 15.02 | mV | at most 47 (stretch) | sign-off run, model |
+| Output offset before calibration, sigma of 200 draws | 5.07 | 5.07 | 5.17 | mV | | sign-off run, model |
+| Output offset after calibration, worst of 200 draws | 1.26 | 1.74 | 1.74 | mV | at most 3 | sign-off run, model with the RTL |
+| Comparator decision noise referred to the output, estimate | 0.53 | 0.55 | 0.66 | mV rms | | sign-off run, calibration, `.noise` of each draw |
+| Calibration time, every draw | 328 | 328 | 328 | cycles | at most 512 | sign-off run, model with the RTL |
+| Power-up calibration on transistors, offset left | -0.64 | +0.70 | | mV | at most 3 | power-up runs of 2026-12-22 at ss_cold and tt, circuits before this stage |
+| Sequencer flow: violations, setup and hold slack | | 0, 46.3, 0.233 | | -, ns, ns | 0, at least 0 | sign-off run, sky130hd, slow and fast with 5 % derate |
+| OTA DC gain over +-0.26 V a side, `ota` and `ota_sum` | 68.6 | 70.2 | 70.2 | dB | at least 60 | sign-off run, amplifiers, extracted OTA |
+| Comparator input offset, sigma of 64 pairs | 0.149 | 0.161 | 0.221 | mV | at most 0.3 (plan) | block runs, comparator, schematic |
+| Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.62 | mV | 1.5 at 1.8 V | block runs, trim, extracted array |
+| Trim range | +-42.7 | +-47.0 | +-51.0 | mV | +-47 at 1.8 V | block runs, trim, extracted array |
 
 The power and trim rows run from ss_cold to ff_hot as the supply does. The model's ripple
-is within 0.002 dB of the ideal unit counts' 0.275 dB and its stopband floor 0.12 dB above
-their 40.85 dB, because the extracted ratios err by at most 0.037 % and the OTAs give 1900 to
-2400 V/V.
+is within 0.001 dB of the ideal unit counts' 0.275 dB and its stopband floor 0.07 to 0.09 dB
+above their 40.85 dB, because the extracted ratios err by at most 0.037 % and the OTAs give
+2900 to 3900 V/V. The model reads the stopband 0.19 to 0.36 dB higher than the transistors at
+600 kHz, a known miss of the model (`doc/failures/model-stopband-gap.md`): the transistors
+themselves keep at least 40.57 dB there.
 
 ![Magnitude response](response.png)
 
 The curves are the model at each corner from DC to 2 MHz, and the points are the
-transistors with the extracted array at 100, 200 and 600 kHz (tone and model runs above).
+transistors with the extracted array at 100, 200 and 600 kHz, from the model and tone runs
+of 2026-12-22, before the OTAs were changed and drawn. The picture was not drawn again.
 
 ## Calibration
 
@@ -147,19 +151,23 @@ us); `cal` may then be lowered, and `done` and the code stay. A new rise of `cal
 calibration with its own wait. If `cal` falls before the end, the last complete result (31
 after reset) goes back on the pins. `doc/sequencer.md` has the states.
 
-Over 200 seeded mismatch draws at each corner (calibration runs), the output offset before
-calibration has a sigma of 6.8 to 7.3 mV and reaches 19.1 mV at worst (ss_cold), well
-inside the +-42.5 mV range at 1.62 V. After calibration every draw ends within 1.45 mV (tt),
-1.13 mV (ss_cold) and 1.23 mV (ff_hot), and every draw takes 328 cycles. Each draw's
-amplifier offsets and gains, comparator trip point and trim steps come from transistor runs
-of that draw with the extracted array, and the model with the sequencer's RTL then runs the
-power-up calibration from a random start-up state. Those runs took the comparator's decision
-noise as a stated 0.6 mV rms a decision, and it is why some draws end beyond half a step.
-Each draw now estimates it from `.noise` at its corner instead (the kT/C that the summer
-samples, w's noise held in ph2 and the preamplifier's), 0.55 to 0.56 mV at tt, 0.56 to 0.57 mV
-at ss_cold and 0.65 mV at ff_hot (`doc/failures/comparator-decision-noise-stated.md`); the
-200-draw figures above predate it. The whole circuit on transistors with the RTL (power-up runs at tt and ss_cold,
-`doc/powerup.md`) reached done at cycle 328 with +0.70 and -0.64 mV left.
+Over 200 seeded mismatch draws at each corner (sign-off run), the output offset before
+calibration has a sigma of 5.1 to 5.2 mV and reaches 15.0 mV at worst (ss_cold), well inside
+the +-42.5 mV range at 1.62 V. After calibration every draw ends within 1.74 mV (tt), 1.44 mV
+(ss_cold) and 1.26 mV (ff_hot), and every draw takes 328 cycles. Each draw's amplifier
+offsets and gains, comparator trip point, trim steps and decision noise come from transistor
+runs of that draw with the extracted array and amplifiers, and the model with the
+sequencer's RTL then runs the power-up calibration from a random start-up state. The decision
+noise is an estimate from `.noise`, since ngspice's devices are silent in a transient: the
+kT/C that the summer samples on ph1, w's noise with the summer held in ph2, and the
+preamplifier's input-referred noise, added in power. It comes to 0.54 to 0.56 mV rms at tt,
+0.53 to 0.62 mV at ss_cold and 0.64 to 0.66 mV at ff_hot, and it is why some draws end beyond
+half a step. The whole circuit on transistors with the RTL (power-up runs of 2026-12-22 at
+tt and ss_cold, on the circuits before this stage's changes, `doc/powerup.md`) reached done
+at cycle 328 with +0.70 and -0.64 mV left.
+
+The picture below is from the 200-draw calibration runs of 2026-12-22, with the stated
+decision noise of that stage, and was not drawn again.
 
 ![Offset before and after calibration](calibration.png)
 
@@ -185,20 +193,33 @@ at ss_cold and 0.65 mV at ff_hot (`doc/failures/comparator-decision-noise-stated
 
 ## Layout
 
+The coefficient array, both OTA cells and both CMFB cells are drawn in Magic from the kit's
+device generators (`layout/`), and every bench simulates them extracted with capacitance
+only. The clock drivers, switches, bias, trim DAC and comparator are still schematics with
+estimated wire loads.
+
+| Cell | Area (um2) | Extracted wiring (fF) | Matching |
+|---|---|---|---|
+| `caparray` | | | 220 units of 5 x 5 um in common centroid with a dummy ring, n half mirroring p half, virtual grounds on metal 4 over a vss plane; worst ratio error 0.037 % |
+| `ota` | 11379 | 880 | input pair and top sources in two rows of opposite order, other groups interdigitated with end dummies, mirrored side trunks |
+| `ota_sum` | 13886 | 1268 | as `ota`, twice the fingers, no load capacitors |
+| `cmfb` | 939 | 96 | gates in mirrored columns, capacitors in one row from the axis out |
+| `cmfb_sum` | 1304 | 112 | as `cmfb` |
+
+The figures are from `signoff run signoff/caparray.toml` and `signoff run
+signoff/amplifiers.toml` (2026-12-23, DRC in Magic and KLayout, LVS and extraction passed).
+
 ![Capacitor array](caparray.png)
 
-The coefficient array has 220 units of 5 x 5 um (81 a side and a ring of 58 dummies) in
-common centroid, with the n half mirroring the p half, drawn by the kit's Magic generator
-(`layout/caparray.tcl`). Every virtual-ground wire runs on metal 4 over a metal 3 vss plane.
-The worst extracted coefficient ratio error is 0.037 % against 0.2 %
-(`signoff run signoff/caparray.toml`). The other blocks are schematic with estimated wire
-loads.
+![OTA](ota.png)
+
+![CMFB](cmfb.png)
 
 ## Open items
 
-`signoff/pending` lists what is not met. At the crossings of the ranges, outside the sign-off
-corners (`doc/crossings.md`), the OTA gain at fast, hot and 1.62 V is 56.5 to 57.7 dB against
-the plan's 60 dB floor (the filter's rows still hold there). The OTA gain at tt is 65 dB
-against the 70 dB aimed at, and the bias draws 42 uA against a 30 uA budget. The 200-draw
-calibration runs predate the latch clock and the decision noise estimate, and one draw of
-the calibration bench now takes about 14 s on one thread against a budget of 10 s.
+`signoff/pending` lists what is not met. The model reads the attenuation at 600 kHz 0.19 to
+0.36 dB higher than the transistors, against the project's own 0.05 dB row, because it lacks
+the signal-dependent charge of the right-plate switches (`doc/failures/model-stopband-gap.md`).
+One calibration draw takes about 26 s on one thread against a budget of 10 s. The bias draws
+42 uA against a 30 uA budget, and OTA4's input offset read 1.22 and 1.35 mV in two draws at tt against its 1 mV sigma
+budget. The clock drivers, switches, bias, trim DAC and comparator are not drawn yet.

@@ -57,7 +57,8 @@ such term.
 ## Status
 With the raised OTA gain and the OTAs and CMFB cells drawn, the gap is 0.207, 0.363 and
 0.189 dB at tt, ss_cold and ff_hot (`signoff sim signoff/litaf.toml stop --corner C`,
-2026-12-23 between 03:22 and 03:41, extracted array and amplifiers). At the same runs the
+2026-12-23 between 03:22 and 03:41, extracted array and amplifiers), and 0.210, 0.364 and
+0.189 dB in the sign-off run of 04:16 (`bash .ci/run` on a clean clone). At the corner runs the
 model agrees within 0.006 dB at 200 kHz (`edge`) and within 0.012 dB at 100 kHz (the model
 bench's response against the `passband` gain). Open. The `stop` bench prints `model_delta_db` at 600 kHz, and the project's row
 `model_stop_agreement` (0.05 dB) is listed in `signoff/pending` with its figures. A fix
