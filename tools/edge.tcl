@@ -6,16 +6,16 @@ source [file join [file dirname [info script]] tone.tcl]
 source [file join [file dirname [info script]] model.tcl]
 
 namespace eval edge {
-    # deck, the figure it gives, and the model's gain at the same tone
+    # deck, the figure it gives, the model's gain at the same tone, and the sign that turns
+    # that gain into the figure (an attenuation is minus the gain)
     variable benches {
-        edge {benches/edge.sp gain_db gain_200k_db}
-        stop {benches/stop.sp atten_db gain_600k_db}
+        edge {benches/edge.sp gain_db gain_200k_db 1}
+        stop {benches/stop.sp atten_db gain_600k_db -1}
     }
 }
 
 # The printed lines: the transistors' figure as the tone bench prints it, the model's, and
-# the size of their difference, which the agreement rows bound. An attenuation is minus the
-# gain.
+# the size of their difference, which the agreement rows bound.
 proc edge::report {figure transistors model} {
     list [format "%s = %.6g" $figure $transistors] \
         [format "model_%s = %.6f" $figure $model] \
@@ -33,7 +33,7 @@ proc edge::main {arguments} {
     if {![dict exists $benches $name]} {
         error "no tone bench $name: [join [dict keys $benches] {, }]"
     }
-    lassign [dict get $benches $name] deck figure model_figure
+    lassign [dict get $benches $name] deck figure model_figure sign
 
     set body [deck::read_file [file join $model::root $deck]]
     deck::run $name $body {}
@@ -41,10 +41,7 @@ proc edge::main {arguments} {
     set transistors [dict get [tone::analyse [tone::read_record $record]] $figure]
     puts [lindex [report $figure $transistors 0.0] 0]
 
-    set model [dict get [model::at_corner] $model_figure]
-    if {$figure eq "atten_db"} {
-        set model [expr {-$model}]
-    }
+    set model [expr {$sign * [dict get [model::at_corner] $model_figure]}]
     puts [join [lrange [report $figure $transistors $model] 1 end] \n]
 }
 
