@@ -30,10 +30,11 @@ xicb2 p1c p1cb vdd vss clkdrv_inv
 * its input, and is reset at the rise of ph2, when the preamplifier outputs are clamped to
 * vcmo, so the kick of the reset never lands on a floating plate. It stays in reset through
 * the gap after ph2 and through ph1. ph1e and ph2 alone are low both before ph2 and after it,
-* so a set-reset flag, set by ph1 and cleared by ph2, tells the two gaps apart. The output
-* latch of the comparator holds cmp from one decision to the next.
+* so a set-reset flag, set by ph1e and cleared by ph2, tells the two gaps apart. The flag is
+* set by the same phase that holds lclk low, so no edge order between ph1 and ph1e can let a
+* pulse through. The output latch of the comparator holds cmp from one decision to the next.
 xgf p2 p1seenb p1seen vdd vss clkdrv_nor
-xgfb p1 p1seen p1seenb vdd vss clkdrv_nor
+xgfb p1e p1seen p1seenb vdd vss clkdrv_nor
 xgl p1e p1seenb calb lclk vdd vss clkdrv_nor3
 
 * wire load estimates of the long clock nets
