@@ -77,23 +77,29 @@ proc side_of {net} {
     return 0
 }
 
-# track order: rail, side 1 nets, shared nets, side 2 nets in mirrored order, rail
-proc track_order {nets rail} {
+# Track order: rail, the side nets in pairs, shared nets, rail. Each side 1 net sits beside its
+# side 2 mirror, so the two sides' stubs differ by one track pitch in a row. The rows below
+# take side 2 first, and were chosen so that each pair's stubs add up to the same length over
+# the cell: f in the input rows (2 stubs a side each) against pcas and the top rows (4 each),
+# out in ncas against pcas, s in the sinks against ncas, and the input gates in the two input
+# rows.
+set swapped_below {sinks pcas top_b}
+set swapped_above {input_b}
+proc track_order {nets rail swap} {
     global mirror
-    set one {}
+    set pairs {}
     set shared {}
     foreach net $nets {
         if {$net eq $rail} continue
         switch [side_of $net] {
-            1 { lappend one $net }
+            1 {
+                set partner [lindex $mirror [expr {[lsearch $mirror $net] + 1}]]
+                lappend pairs {*}[expr {$swap ? [list $partner $net] : [list $net $partner]}]
+            }
             0 { lappend shared $net }
         }
     }
-    set two {}
-    foreach net [lreverse $one] {
-        lappend two [lindex $mirror [expr {[lsearch $mirror $net] + 1}]]
-    }
-    return [concat [list $rail] $one $shared $two [list $rail]]
+    return [concat [list $rail] $pairs $shared [list $rail]]
 }
 
 # trunk x of a net on one side (1 left, 2 right)
@@ -175,8 +181,8 @@ foreach row $rows {
         }
         if {[lindex $nets 1] ni $gate_nets} { lappend gate_nets [lindex $nets 1] }
     }
-    set below [track_order $diffusion_nets $rail]
-    set above [track_order $gate_nets $rail]
+    set below [track_order $diffusion_nets $rail [expr {$name in $swapped_below}]]
+    set above [track_order $gate_nets $rail [expr {$name in $swapped_above}]]
 
     # vertical plan: tracks below, ring, fingers, ring, tracks above
     set ring_low [expr {$bottom - 0.13 - $ring_margin}]
