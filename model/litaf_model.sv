@@ -51,10 +51,13 @@ module litaf_model (
     // amplifiers, comparator and trim DAC
     real gain1, gain2, gain3, gain4;
     real offset1, offset2, offset3, offset4;
-    real cmp_offset, cmp_noise;
+    real cmp_offset, cmp_white, cmp_lowpass, cmp_pole;
     real step[6];
     real half_step;
     integer seed;
+
+    // the comparator's low-pass noise, referred to w
+    real cmp_state;
 
     // accumulator outputs, their virtual grounds and the summer's next output
     real f1, s, f2, w_next;
@@ -118,8 +121,10 @@ module litaf_model (
         offset3 = 1e-3 * setting("ota3_offset_mv", 0.0);
         offset4 = 1e-3 * setting("ota4_offset_mv", 0.0);
 
-        cmp_offset = 1e-3 * setting("cmp_offset_mv", 0.0);
-        cmp_noise  = 1e-3 * setting("cmp_noise_mv", 0.1);
+        cmp_offset  = 1e-3 * setting("cmp_offset_mv", 0.0);
+        cmp_white   = 1e-3 * setting("cmp_noise_white_mv", 0.1);
+        cmp_lowpass = 1e-3 * setting("cmp_noise_lowpass_mv", 0.0);
+        cmp_pole    = setting("cmp_noise_pole", 0.0);
         for (i = 0; i < 6; i = i + 1)
             step[i] = 1e-3 * setting($sformatf("trim_step%0d_mv", i), 1.5 * (1 << i));
         half_step = 1e-3 * setting("half_step_mv", 0.75);
@@ -150,7 +155,13 @@ module litaf_model (
         require("ota2_gain", gain2, 1.0);
         require("ota3_gain", gain3, 1.0);
         require("ota4_gain", gain4, 1.0);
-        require("cmp_noise_mv", cmp_noise, 0.0);
+        require("cmp_noise_white_mv", cmp_white, 0.0);
+        require("cmp_noise_lowpass_mv", cmp_lowpass, 0.0);
+        require("cmp_noise_pole", cmp_pole, 0.0);
+        if (!(cmp_pole < 1.0)) begin
+            $display("litaf_model: cmp_noise_pole = %g is out of range", cmp_pole);
+            $fatal(1);
+        end
 
         // start-up leaves each accumulator anywhere in its differential swing
         f1 = uniform() - 0.5;
@@ -168,11 +179,13 @@ module litaf_model (
         q_4a = -c4a * f1;
         q_4b = -c4b * f2;
         q_4r = cf4r * w;
+        cmp_state = cmp_lowpass * gaussian();
         cmp = 1'b0;
     end
 
     // end of ph1: the input plates open on x (VCMO in calibration), the summer's ph1
-    // capacitors on f1, f2 and -w, and the latch decides on the held output
+    // capacitors on f1, f2 and -w, and the latch decides on the held output. The low-pass
+    // noise moves on once a cycle whether or not cal is high, and keeps its rms.
     always @(negedge ph1e) begin
         if ($isunknown(cal))
             $error("litaf_model: cal is unknown at the fall of ph1e; the input is taken");
@@ -181,8 +194,10 @@ module litaf_model (
         q_4a  = -c4a * f1;
         q_4b  = -c4b * f2;
         q_4r  = cf4r * w;
+        cmp_state = cmp_pole * cmp_state
+                  + $sqrt(1.0 - cmp_pole * cmp_pole) * cmp_lowpass * gaussian();
         if (cal)
-            cmp = (w - cmp_offset + cmp_noise * gaussian()) > 0.0;
+            cmp = (w - cmp_offset + cmp_state + cmp_white * gaussian()) > 0.0;
     end
 
     // OTA2 integrates on ph1: Cb1 dumps -f2 of the last ph2 with its input plate at VCMO

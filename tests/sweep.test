@@ -234,15 +234,15 @@ test check-2.2 {calibration shorts the input, and without it a steady 0.3 V pass
 } {1 1}
 
 test check-3.1 {the comparator is high above its trip point and low below it} {
-    list [dict get [check [dict merge $nominal {cal 1 cmp_noise_mv 0 cmp_offset_mv -0.5}]] cmp_ones] \
-        [dict get [check [dict merge $nominal {cal 1 cmp_noise_mv 0 cmp_offset_mv 0.5}]] cmp_ones]
+    list [dict get [check [dict merge $nominal {cal 1 cmp_noise_white_mv 0 cmp_offset_mv -0.5}]] cmp_ones] \
+        [dict get [check [dict merge $nominal {cal 1 cmp_noise_white_mv 0 cmp_offset_mv 0.5}]] cmp_ones]
 } {100 0}
 test check-3.2 {at its trip point the noise splits the decisions} {
-    set ones [dict get [check [dict merge $nominal {cal 1 cmp_noise_mv 1 cmp_offset_mv 0}]] cmp_ones]
+    set ones [dict get [check [dict merge $nominal {cal 1 cmp_noise_white_mv 1 cmp_offset_mv 0}]] cmp_ones]
     expr {$ones > 30 && $ones < 70}
 } 1
 test check-3.3 {the comparator holds low while calibration is off} {
-    dict get [check [dict merge $nominal {cal 0 cmp_noise_mv 0 cmp_offset_mv -0.5}]] cmp_ones
+    dict get [check [dict merge $nominal {cal 0 cmp_noise_white_mv 0 cmp_offset_mv -0.5}]] cmp_ones
 } 0
 test check-4.1 {another seed starts elsewhere and settles to the same output} {
     set one [check [dict merge $nominal {seed 1 ota1_offset_mv 1}]]

@@ -23,7 +23,8 @@ namespace eval blocks {
         }
         noise {
             benches/blocks_noise.sp
-            {noise_summer_mv noise_preamp_out_mv preamp_gain noise_kt_j}
+            {noise_summer_mv noise_q1_fc noise_q2_fc noise_q3_fc noise_preamp_out_mv preamp_gain
+             noise_kt_j}
         }
     }
 

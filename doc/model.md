@@ -54,10 +54,19 @@ in w at the end of the same ph2, the next sample that the comparator sees. The t
 charge is scaled so that the DC shift of w is exactly the sum of the steps of the bits that
 are set, less half the sum of all six steps, plus the half step when `half` is high. Codes 0
 and 63 therefore sit symmetric about zero, and code 31 with the half step gives no shift
-with nominal steps. The comparator goes high when w plus a Gaussian noise sample is above its
-trip point, and holds its decision while cal is low. An unknown cal, trim bit or half is
-reported with `$error` and taken as low. At start-up each accumulator takes a
-value drawn uniformly over +-0.5 V from the seed.
+with nominal steps. The comparator goes high when w plus its noise is above its trip point,
+and holds its decision while cal is low. The noise has a white part, a new Gaussian sample
+at every decision, and a low-pass part, a first-order noise state that moves on once a cycle
+at the fall of ph1e:
+
+```
+n[k] = r n[k-1] + sqrt(1 - r^2) sigma g[k]
+```
+
+with g[k] a unit Gaussian sample, so that n keeps the rms sigma and the correlation r^m
+between decisions m cycles apart. The state starts at sigma times a Gaussian sample. An
+unknown cal, trim bit or half is reported with `$error` and taken as low. At start-up each
+accumulator takes a value drawn uniformly over +-0.5 V from the seed.
 
 ## Ports
 
@@ -74,7 +83,8 @@ value drawn uniformly over +-0.5 V from the seed.
 ## Parameters
 
 Every parameter is a vvp plusarg of a real number (`+name=value`). A value that is not a plain
-number, a coefficient capacitor or gain below 1, or a negative stray stops the run.
+number, a coefficient capacitor or gain below 1, a negative stray or noise, or a noise pole
+of 1 or more stops the run.
 
 | Plusarg | Unit | Default | Meaning |
 |---|---|---|---|
@@ -83,15 +93,19 @@ number, a coefficient capacitor or gain below 1, or a negative stray stops the r
 | ps1 ps2 ps3 ps4 | fF | 90, 62, 168, 249 | switched top-plate strays (the extracted array at tt, with the trim DAC in ps4) |
 | ota1_gain .. ota4_gain | V/V | 3162 | DC differential gain |
 | ota1_offset_mv .. ota4_offset_mv | mV | 0 | input-referred offset, v(inn) - v(inp) at balance |
-| cmp_offset_mv, cmp_noise_mv | mV | 0, 0.1 | comparator trip point and rms noise, referred to w |
+| cmp_offset_mv | mV | 0 | comparator trip point, referred to w |
+| cmp_noise_white_mv, cmp_noise_lowpass_mv | mV | 0.1, 0 | rms of the comparator's white and low-pass noise, referred to w |
+| cmp_noise_pole | | 0 | pole r of the low-pass noise, from 0 up to but not including 1 |
 | trim_step0_mv .. trim_step5_mv, half_step_mv | mV | 1.5 times 2^k, 0.75 | change of w for each bit alone against code 0, and the half step |
 | seed | | 1 | start-up state and comparator noise |
 
-The comparator noise default is an assumption. The calibration bench replaces it in every
-draw with an estimate from `.noise` at its corner (`benches/blocks_noise.sp`, terms in
-`tools/calibration.tcl`): the kT/C of the capacitors that the summer samples on ph1, w's noise
-with the summer held in ph2, and the preamplifier's input-referred noise counted twice for
-its auto-zero, added in power. It came to 0.55 to 0.65 mV over the three corners.
+The comparator noise defaults are an assumption. The calibration bench replaces them in
+every draw with an estimate from `.noise` at its corner (`benches/blocks_noise.sp`, terms in
+`tools/calibration.tcl`). The white part adds in power the kT/C of the capacitors that the
+summer samples on ph1, w's noise with the filter held in ph2, and the preamplifier's
+input-referred noise counted twice for its auto-zero. The low-pass part is the noise that
+the accumulators keep from cycle to cycle, described in
+`doc/failures/decision-noise-without-accumulators.md` with its figures.
 
 ## Model bench
 

@@ -35,3 +35,6 @@ schematic blocks with the extracted array) gave, in mV rms:
 
 The stated 0.6 mV was close, but the estimate is now the draw's own, and it is larger than
 stated at ff_hot.
+
+This estimate left out the accumulators' own noise, which the vote does not average.
+`doc/failures/decision-noise-without-accumulators.md` adds it.
