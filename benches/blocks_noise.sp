@@ -5,9 +5,10 @@
 * ph2e when w is sampled, and .noise integrates w's noise from every device in that state.
 * The preamplifier is held tracking in ph1 with calibration on, its input at vcmo from a
 * noiseless source, and its output noise over its whole band is referred to its input by its
-* gain at 10 kHz. A 1 pF bench reference gives kT at the corner for the kT/C terms. The OTAs
-* and their floating nodes get the bench-only DC paths of benches/probed_ota.inc. Noise below
-* 10 kHz stays the same over a vote and acts as offset, so the sweeps start there.
+* gain at 10 kHz. kT for the kT/C terms comes from the temperature of a bench resistor,
+* which is the corner's. The OTAs and their floating nodes get the bench-only DC paths of
+* benches/probed_ota.inc. Noise below 10 kHz stays the same over a vote and acts as offset,
+* so the sweeps start there.
 *
 * The accumulators carry from cycle to cycle the noise charge that is left on each summing
 * node when its switched capacitors open. A noiseless 0 V source in series with the switches
@@ -115,29 +116,26 @@ xlatch cpp cpn low cmp cmpb vdd 0 latch
 rcpp_dc cpp vcmo_dc 1t noisy=0
 rcpn_dc cpn vcmo_dc 1t noisy=0
 
-* kT reference
-vref ref_src 0 dc 0 ac 1
-rref ref_src ref 1k
-cref ref 0 1p
+* temperature reference
+rref ref 0 1k noisy=0
 
 * Every operating point here ends in gmin stepping, so the first plain Newton attempt is
 * skipped. KLU breaks .noise.
 .option sparse noopiter
 
 .control
-* integrated noise of each run in plots noise2 to noise12
+* integrated noise of each run in plots noise2 to noise10
 noise v(outp, outn) vpin dec 10 10k 10g
 noise v(q1) vpin dec 10 10k 10g
 noise v(q2) vpin dec 10 10k 10g
 noise v(q3) vpin dec 10 10k 10g
 noise v(xpre.op, xpre.on) vpin dec 10 10k 10g
-noise v(ref) vref dec 10 1k 1t
 let noise_summer_mv = noise2.onoise_total * 1e3
 let noise_q1_fc = noise4.onoise_total * 1e3
 let noise_q2_fc = noise6.onoise_total * 1e3
 let noise_q3_fc = noise8.onoise_total * 1e3
 let noise_preamp_out_mv = noise10.onoise_total * 1e3
-let noise_kt_j = noise12.onoise_total^2 * 1e-12
+let noise_kt_j = 1.380649e-23 * (@rref[temp] + 273.15)
 let preamp_gain = noise9.onoise_spectrum[0] / noise9.inoise_spectrum[0]
 echo "noise_summer_mv = $&noise_summer_mv"
 echo "noise_q1_fc = $&noise_q1_fc"
