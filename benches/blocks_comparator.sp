@@ -1,12 +1,14 @@
 * Litaf draw of the comparator: trip point after auto-zero, referred to w
 
 * One preamplifier and latch pair on the filter's clocks, with calibration on. After the
-* settling cycles, a successive approximation over +-1.6 mV takes one decision a cycle: the
+* settling cycle, a successive approximation over +-1.6 mV takes one decision a cycle: the
 * run stops late in ph2, reads cmp and sets w for the next ph1. A trip point that was never
 * bracketed lies outside the range, and the run then prints no figure. The first pause
 * reports the iteration limit that gmin stepping met in the operating point; the run goes on.
+* The auto-zero of the first ph2 is complete, so one settling cycle reads the same trip point
+* as two.
 .param vcm={vdd/2}
-.param settle=2
+.param settle=1
 .csparam vcm={vcm}
 .csparam settle={settle}
 .csparam supply={vdd}
@@ -38,11 +40,13 @@ xch inp inn q op on p1 p2 p2b calp calb lclk vbn vcmo vdd 0 channel
 .save v(q) v(op) v(on)
 
 * The preamplifier gates are still settling when the latch decides at ss_cold, so the step
-* is held to 1 ns: at 5 ns the trip point moves by up to 0.1 mV.
+* is held to 2 ns: at 5 ns the trip point of an ss_cold draw moved by 6 uV.
 * At the default reltol a latch with floating inputs can regenerate the wrong way, as in
-* the comparator bench, so the trip point is searched at 1e-4.
-.option reltol=1e-4
-.tran 1n {(settle + 5) * period + 235n} 0 1n
+* the comparator bench, and the trip point of an ff_hot draw moved by 25 uV, so the trip
+* point is searched at 3e-4. Against 1e-4 and 1 ns it moved by under 2 uV in draws at the
+* three corners.
+.option reltol=3e-4
+.tran 1n {(settle + 5) * period + 235n} 0 2n
 .control
 let low = -1.6m
 let high = 1.6m

@@ -144,9 +144,9 @@ proc trim_case {name} {
 test blocks-5.1 {the bits of a tt draw add up to 0.647 mV over full scale, inside 2 %} {
     expr {abs([trim_case blocks_trim_known.txt] - 0.6472) < 1e-3}
 } 1
-test blocks-5.2 {a bit at half its size fails and names both sums} {
+test blocks-5.2 {bit 4 at half its size fails against twice bit 4} {
     lassign [trim_case blocks_trim_half_bit.txt] verdict message
-    list $verdict [string match {*add up to 82.51 mV against a full-scale change of 93.91 mV} $message]
+    list $verdict [string match {trim step 5 of 47.68 mV is 1.9790 times twice step 4 (12.05 mV)*} $message]
 } {failed 1}
 test blocks-5.3 {a full scale short of the sum by more than 2 % fails} {
     lindex [trim_case blocks_trim_short.txt] 0
@@ -162,3 +162,53 @@ test blocks-5.5 {a log without the full-scale change fails} {
 test blocks-5.6 {a garbled full-scale change fails} {
     lindex [trim_case blocks_trim_garbled.txt] 0
 } failed
+
+# the worst bit ratio of a log case, or {failed message}
+proc ratio_case {name} {
+    global trim_figures
+    if {[catch {blocks::trim_worst_ratio [deck::check_log [log_text $name] $trim_figures]} result]} {
+        return [list failed $result]
+    }
+    lassign $result bit ratio
+    return [list $bit [format %.5f $ratio]]
+}
+
+test blocks-5.7 {a dead bit 0 fails} {
+    lassign [trim_case blocks_trim_bit0_dead.txt] verdict message
+    list $verdict [string match {trim step 0 of 0 mV is not positive} $message]
+} {failed 1}
+test blocks-5.8 {bit 0 at half its size fails against twice bit 0} {
+    lassign [trim_case blocks_trim_bit0_half.txt] verdict message
+    list $verdict [string match {trim step 1 of 3.05 mV is 1.9977 times twice step 0 (0.7634 mV)*} $message]
+} {failed 1}
+test blocks-5.9 {bit 1 at half its size fails} {
+    lassign [trim_case blocks_trim_bit1_half.txt] verdict message
+    list $verdict [string match {trim step 2 of 6.087 mV is 1.9958 times twice step 1 (1.525 mV)*} $message]
+} {failed 1}
+test blocks-5.10 {bit 0 high by 0.85 mV fails, though the sum is inside 2 % of full scale} {
+    lassign [trim_case blocks_trim_bit0_high.txt] verdict message
+    list $verdict [string match {trim step 1 of 3.05 mV is 0.6416 times twice step 0 (2.377 mV)*} $message]
+} {failed 1}
+test blocks-5.11 {a half step as large as bit 0 fails} {
+    lassign [trim_case blocks_trim_half_doubled.txt] verdict message
+    list $verdict [string match {the half step of 1.527 mV is 2.0000 times half of trim step 0*} $message]
+} {failed 1}
+test blocks-5.12 {bits adding up to 1.6 % over full scale fail} {
+    lassign [trim_case blocks_trim_excess_high.txt] verdict message
+    list $verdict [string match {*1.62 % over it, outside 0 to 1.6 %} $message]
+} {failed 1}
+test blocks-5.13 {the tt draw's worst ratio is bit 5 at 0.98951 of twice bit 4} {
+    ratio_case blocks_trim_known.txt
+} {5 0.98951}
+test blocks-5.14 {the worst ratio is the lower bit when it is further out} {
+    ratio_case blocks_trim_worst_low.txt
+} {2 0.98000}
+test blocks-5.15 {the worst ratio is the upper bit when it is further out} {
+    ratio_case blocks_trim_worst_high.txt
+} {4 1.02000}
+test blocks-5.16 {the tt draw's half step is 1.0328 of half bit 0} {
+    format %.4f [blocks::trim_half_ratio [deck::check_log [log_text blocks_trim_known.txt] $trim_figures]]
+} 1.0328
+test blocks-5.17 {two bits 2 % off in opposite directions pass} {
+    expr {[lindex [trim_case blocks_trim_worst_high.txt] 0] ne "failed"}
+} 1

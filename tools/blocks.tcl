@@ -27,10 +27,17 @@ namespace eval blocks {
         }
     }
 
-    # The common plates float on ph2, so the charge that the ladder taps give the trim units
-    # depends on the code, and the bits alone add up to 0.4 to 1.2 % more than the change
-    # from code 0 to 63 at the three corners. More than 2 % fails the draw.
-    variable trim_tolerance 0.02
+    # trim DAC bands, as fractions
+    # In 60 draws, 20 at each corner, every bit reads 1.963 to 2.017 times the one below, so
+    # 3 % leaves 1 % to spare and fails a bit that is missing, halved or 0.85 mV off. The half
+    # step is one unit swung over half the span of a bit, and reads 1.004 to 1.038 of half
+    # the LSB, so 10 % around 1 passes with 6 % to spare and fails a half step that is
+    # missing, halved or as large as the LSB. The common plates float on ph2, so the charge
+    # that the ladder taps give the units depends on the code, and the bits alone add up to
+    # 0.25 to 1.17 % more than full scale, never less.
+    variable bit_ratio_band 0.03
+    variable half_step_band 0.10
+    variable excess_range {0.0 0.016}
 }
 
 source [file join [file dirname [info script]] deck.tcl]
@@ -50,23 +57,73 @@ proc blocks::run {name folder} {
     return $result
 }
 
-# Sum of the six bit steps less the full-scale change, in mV; fails where they disagree.
+# The bit whose step lies furthest from twice the step of the bit below, and its step over
+# twice that step.
+proc blocks::trim_worst_ratio {figures} {
+    set worst ""
+    foreach bit {1 2 3 4 5} {
+        set step [dict get $figures trim_step${bit}_mv]
+        set below [dict get $figures trim_step[expr {$bit - 1}]_mv]
+        if {!($below > 0)} {
+            error "trim step [expr {$bit - 1}] of $below mV is not positive"
+        }
+        set ratio [expr {$step / (2.0 * $below)}]
+        if {$worst eq "" || abs($ratio - 1) > abs([lindex $worst 1] - 1)} {
+            set worst [list $bit $ratio]
+        }
+    }
+    return $worst
+}
+
+# The half step over half of trim step 0.
+proc blocks::trim_half_ratio {figures} {
+    set lsb [dict get $figures trim_step0_mv]
+    if {!($lsb > 0)} {
+        error "trim step 0 of $lsb mV is not positive"
+    }
+    return [expr {[dict get $figures half_step_mv] / (0.5 * $lsb)}]
+}
+
+# Fails a draw whose trim bits are not binary, whose half step is not half the LSB, or whose
+# bits add up to other than a little more than full scale. Returns the sum of the six bit
+# steps less the full-scale change, in mV.
 proc blocks::check_trim {figures} {
-    variable trim_tolerance
+    variable bit_ratio_band
+    variable half_step_band
+    variable excess_range
     set sum 0.0
     foreach bit {0 1 2 3 4 5} {
-        set sum [expr {$sum + [dict get $figures trim_step${bit}_mv]}]
+        set step [dict get $figures trim_step${bit}_mv]
+        if {!($step > 0)} {
+            error "trim step $bit of $step mV is not positive"
+        }
+        set sum [expr {$sum + $step}]
     }
     set full [dict get $figures trim_full_scale_mv]
     if {!($full > 0)} {
         error "trim full-scale change of $full mV is not positive"
     }
-    set difference [expr {$sum - $full}]
-    if {abs($difference) > $trim_tolerance * $full} {
-        error [format "the trim bits add up to %.4g mV against a full-scale change of %.4g mV" \
-            $sum $full]
+
+    lassign [trim_worst_ratio $figures] bit ratio
+    if {abs($ratio - 1) > $bit_ratio_band} {
+        error [format "trim step %d of %.4g mV is %.4f times twice step %d (%.4g mV), outside 1 +- %g" \
+            $bit [dict get $figures trim_step${bit}_mv] $ratio [expr {$bit - 1}] \
+            [dict get $figures trim_step[expr {$bit - 1}]_mv] $bit_ratio_band]
     }
-    return $difference
+
+    set half [trim_half_ratio $figures]
+    if {abs($half - 1) > $half_step_band} {
+        error [format "the half step of %.4g mV is %.4f times half of trim step 0 (%.4g mV), outside 1 +- %g" \
+            [dict get $figures half_step_mv] $half [dict get $figures trim_step0_mv] $half_step_band]
+    }
+
+    lassign $excess_range low high
+    set excess [expr {($sum - $full) / $full}]
+    if {$excess < $low || $excess > $high} {
+        error [format "the trim bits add up to %.4g mV against a full-scale change of %.4g mV, %.2f %% over it, outside %g to %g %%" \
+            $sum $full [expr {100 * $excess}] [expr {100 * $low}] [expr {100 * $high}]]
+    }
+    return [expr {$sum - $full}]
 }
 
 # Runs every deck of one draw; returns their figures in deck order.

@@ -50,3 +50,7 @@ draw 91 to the full-scale check: its bits 1 and 0 read 3.82 and 2.38 mV where th
 at 1e-4 reads 3.05 and 1.53 mV. At 1e-3 that draw reads every step within 0.03 mV of 1e-4,
 in 18 s against 16 s at 2e-3 and 34 s at 5e-4 (one thread, alone), so the deck runs at 1e-3. The `trim` bench,
 which reads each code once and is not run per draw, now runs at reltol 1e-4.
+
+The deck has since been cut to 23 cycles (`doc/calibration-draw.md`). It settles 10 cycles,
+the first six at reltol 1e-2, reads code 0 in the last, and holds only the codes from 4 up
+for two cycles, because the summer keeps about 0.4 % of the last change in the next sample.
