@@ -11,12 +11,25 @@ that time went, what was cut, and the runs that show the figures did not move.
 
 ## Where the time goes
 
+The table gives user plus system seconds of each deck alone on one thread, for draw 1 of
+each corner, with the decks of commit 1d22052 and with the present ones, run one after the
+other (09:12 to 09:14). A draw now takes 14 to 18 s alone, against the 5 s aimed at, so the
+600 draws still miss the CI budget. The noise and OTA decks are unchanged.
+
+| Deck | tt before | tt after | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| Trim | 13.9 | 9.6 | 17.7 | 12.6 | 14.8 | 11.0 |
+| Comparator | 3.2 | 2.0 | 3.2 | 2.0 | 3.3 | 2.0 |
+| Noise | 1.4 | 1.4 | 1.6 | 1.6 | 1.7 | 1.7 |
+| OTA | 1.0 | 1.0 | 2.0 | 2.0 | 1.6 | 1.6 |
+| Draw | 19.5 | 14.0 | 24.5 | 18.2 | 21.4 | 16.3 |
+
 A clocked cycle costs about the same number of time points whatever its length. Each of
 the 16 corners of the four bench phases in a cycle is a breakpoint, after which ngspice
-restarts the step at a tenth of the last one or of the gap to the next corner, and OTA4 then settles the charge of each
-switch edge. At reltol 1e-3 a cycle of the trim deck takes 110 to 140 points, and reading and
-expanding the netlist takes about 1 s before the first one. The cost of the trim deck is
-therefore its number of cycles, which was 30.
+restarts the step at a tenth of the last one or of the gap to the next corner, and OTA4
+then settles the charge of each switch edge. At reltol 1e-3 a cycle of the trim deck takes
+110 to 140 points, and reading and expanding the netlist takes about 1 s before the first
+one. The cost of the trim deck is therefore its number of cycles, which was 30.
 
 Two effects of the circuit set how few cycles the trim deck can run.
 
@@ -36,8 +49,9 @@ output at code 0 less its value after 16 cycles, in mV, for draw 1 of each corne
 
 The summer also keeps 0.35 to 0.40 % of the last change in the next sample. At reltol 1e-4,
 code 32 read one cycle after code 0 reads 0.169 mV short of its second cycle, and code 16
-read after 32 reads 0.088 mV short. A code read one cycle after a change of a few mV is
-therefore good to a few uV, and a code read after a change of 6 mV or more is not.
+read after 32 reads 0.088 mV short. A code read one cycle after a change under 2 mV is
+therefore good to under 10 uV, and one read after a change of 6 mV or more reads at least
+20 uV short.
 
 ## Trim deck
 
@@ -168,8 +182,8 @@ it.
 | Every step and full scale | positive | | a dead bit, a full scale of swapped sign |
 
 The half step is one unit swung over half the span of a bit, so it should be exactly half of
-bit 0. It reads up to 4 % more, and the band of 10 % leaves 6 % on either side for draws
-beyond these 60.
+bit 0. It reads up to 4 % more, and the band of 10 % leaves at least 6 % on either side for
+draws beyond these 60.
 
 ## Runs
 
@@ -184,5 +198,4 @@ beyond these 60.
 | Calibration with the fast decks | `signoff sim signoff/litaf.toml calibration --corner CORNER --samples 20 -j 3` | 09:17 to 09:24 |
 
 The 20-draw runs calibrated every draw to at most 1.31, 0.78 and 1.08 mV at tt, ss_cold and
-ff_hot, in 328 cycles each. Before the change, draw 1 took 13.9, 17.7 and 14.8 s for the trim
-deck at tt, ss_cold and ff_hot, and 3.2 s for the comparator deck, alone on one thread.
+ff_hot, in 328 cycles each.
