@@ -67,7 +67,11 @@ the larger rms, that defeats the vote.
 The noise deck takes 5.3 s alone on one thread at tt against 2.0 s for the deck it replaces
 (the same draw, one after the other on this machine with the other jobs running). Each of
 the three extracted `ota` instances takes about 0.44 s to expand with its mismatch, and
-each of the six operating points ends in gmin stepping.
+each operating point ends in gmin stepping. Taking kT from the temperature of a bench
+resistor in place of a sixth `.noise` run over a 1 pF reference saves one operating point
+of the whole filter: 4.6 against 5.6 s at tt, 4.1 against 4.3 s at ss_cold and 4.2 against
+5.1 s at ff_hot (user time, draw 1 of each corner, 09:23 to 09:26 with other jobs running),
+with every other figure unchanged and kT exact where the reference read 0.2 % low.
 
 Left out: the noise that C4a and C4b sample from f1 and f2 in ph1 and that Cb1 samples from
 f2 in ph2, and the latch's own noise. OTA2 drives Cs at its ph1 noise gain in the deck,
