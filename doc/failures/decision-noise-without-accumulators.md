@@ -69,7 +69,7 @@ The noise deck takes 5.3 s alone on one thread at tt against 2.0 s for the deck 
 the three extracted `ota` instances takes about 0.44 s to expand with its mismatch, and
 each operating point ends in gmin stepping. Taking kT from the temperature of a bench
 resistor in place of a sixth `.noise` run over a 1 pF reference saves one operating point
-of the whole filter: 4.6 against 5.6 s at tt, 4.1 against 4.3 s at ss_cold and 4.2 against
+of the whole filter: 4.6 to 4.8 against 5.3 to 5.4 s at tt, 4.1 against 4.3 s at ss_cold and 4.2 against
 5.1 s at ff_hot (user time, draw 1 of each corner, 09:23 to 09:26 with other jobs running),
 with every other figure unchanged and kT exact where the reference read 0.2 % low.
 
