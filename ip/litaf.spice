@@ -43,16 +43,17 @@ xsb2n lb1n vcmo p1 p1b vdd vss tgate
 xsb3n rb1n vcmi p2e p2eb vdd vss tgate
 xsb4n rb1n g2n p1e p1eb vdd vss tgate
 
-* OTA3: Cb2 takes -x on ph1 and f2 on ph2
-xsc1p lb2p inn p1n p1nb vdd vss tgate_wide
+* OTA3: Cb2 takes -x on ph1 and f2 on ph2. Its input and ph1 right-plate switches are
+* narrower than Ca's, so both branches sample the input at the same instant.
+xsc1p lb2p inn p1n p1nb vdd vss tgate_cb2
 xsc2p lb2p vcmo p1c p1cb vdd vss tgate_wide
 xsc3p lb2p f2p p2 p2b vdd vss tgate_wide
-xsc4p rb2p vcmi p1e p1eb vdd vss tgate_wide
+xsc4p rb2p vcmi p1e p1eb vdd vss tgate_cb2_plate
 xsc5p rb2p g3p p2e p2eb vdd vss tgate_wide
-xsc1n lb2n inp p1n p1nb vdd vss tgate_wide
+xsc1n lb2n inp p1n p1nb vdd vss tgate_cb2
 xsc2n lb2n vcmo p1c p1cb vdd vss tgate_wide
 xsc3n lb2n f2n p2 p2b vdd vss tgate_wide
-xsc4n rb2n vcmi p1e p1eb vdd vss tgate_wide
+xsc4n rb2n vcmi p1e p1eb vdd vss tgate_cb2_plate
 xsc5n rb2n g3n p2e p2eb vdd vss tgate_wide
 
 * OTA3: Cs takes -s delay-free on ph2

@@ -17,3 +17,24 @@ xp a clkb b vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 p
 cw_a a vss 2f $ wire load estimate
 cw_b b vss 2f $ wire load estimate
 .ends tgate_wide
+
+* Cb2 samples the input with the same lag as Ca. Each capacitor's charge lags the input by
+* about its switches' on-resistance times its capacitance and wiring, and in the stopband
+* a lag difference between the two branches moves the output by several per cent. The
+* widths were set by stop runs at the three corners: the input switch and the right-plate
+* switch move the lag by different amounts from corner to corner, so each has its own size.
+.subckt tgate_cb2 a b clk clkb vdd vss
+xn a clk b vss sky130_fd_pr__nfet_01v8_lvt w=1.72 l=0.15 ad=0.4988 as=0.4988 pd=4.02 ps=4.02 $ input switch, 0.86 of tgate_wide
+xp a clkb b vdd sky130_fd_pr__pfet_01v8_lvt w=3.44 l=0.35 ad=0.9976 as=0.9976 pd=7.46 ps=7.46 $ same ratio as tgate
+* wire load estimates, until drawn
+cw_a a vss 2f $ wire load estimate
+cw_b b vss 2f $ wire load estimate
+.ends tgate_cb2
+
+.subckt tgate_cb2_plate a b clk clkb vdd vss
+xn a clk b vss sky130_fd_pr__nfet_01v8_lvt w=1.64 l=0.15 ad=0.4756 as=0.4756 pd=3.86 ps=3.86 $ ph1 right-plate switch, 0.82 of tgate_wide
+xp a clkb b vdd sky130_fd_pr__pfet_01v8_lvt w=3.28 l=0.35 ad=0.9512 as=0.9512 pd=7.14 ps=7.14 $ same ratio as tgate
+* wire load estimates, until drawn
+cw_a a vss 2f $ wire load estimate
+cw_b b vss 2f $ wire load estimate
+.ends tgate_cb2_plate

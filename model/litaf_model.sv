@@ -47,6 +47,7 @@ module litaf_model (
     real ca, cf1, cb1, cf2, cs, cb2, cf3, cf4, cf4r, c4a, c4b, c4c, c4d;
     real p1, p2, p3, p4;
     real ps1, ps2, ps3, ps4;
+    real ps1w, ps1f;
 
     // amplifiers, comparator and trim DAC
     real gain1, gain2, gain3, gain4;
@@ -109,6 +110,13 @@ module litaf_model (
         ps3   = setting("ps3", 168.0);
         ps4   = setting("ps4", 249.0);
 
+        // The parts of ps1 that face the input plates of CF4' and C4a, which hold -w and f1
+        // on ph1 while Ca's top plate samples at VCMI. They bring the summer's output and
+        // f1's last value to OTA1 (1.34 and 0.78 fF in the drawn array), so they count with
+        // the input charge. Zero unless given.
+        ps1w  = setting("ps1w", 0.0);
+        ps1f  = setting("ps1f", 0.0);
+
         gain1 = setting("ota1_gain", 3162.0);
         gain2 = setting("ota2_gain", 3162.0);
         gain3 = setting("ota3_gain", 3162.0);
@@ -146,6 +154,9 @@ module litaf_model (
         require("ps2", ps2, 0.0);
         require("ps3", ps3, 0.0);
         require("ps4", ps4, 0.0);
+        require("ps1w", ps1w, 0.0);
+        require("ps1f", ps1f, 0.0);
+        require("ps1 less ps1w and ps1f", ps1 - ps1w - ps1f, 0.0);
         require("ota1_gain", gain1, 1.0);
         require("ota2_gain", gain2, 1.0);
         require("ota3_gain", gain3, 1.0);
@@ -162,7 +173,7 @@ module litaf_model (
         vg2 = offset2 - s / gain2;
         vg3 = offset3 - f2 / gain3;
         vg4 = offset4 - w / gain4;
-        q_ca = 0.0;
+        q_ca = ps1w * w - ps1f * f1;
         q_cb2 = 0.0;
         q_cb1 = cb1 * f2;
         q_4a = -c4a * f1;
@@ -176,7 +187,7 @@ module litaf_model (
     always @(negedge ph1e) begin
         if ($isunknown(cal))
             $error("litaf_model: cal is unknown at the fall of ph1e; the input is taken");
-        q_ca  = -ca * (cal ? 0.0 : x);
+        q_ca  = -ca * (cal ? 0.0 : x) + ps1w * w - ps1f * f1;
         q_cb2 = cb2 * (cal ? 0.0 : x);
         q_4a  = -c4a * f1;
         q_4b  = -c4b * f2;

@@ -133,6 +133,7 @@ module sweep;
         $display("gain_200k_db = %.6f", gain_db(200e3));
         $display("gain_573k_db = %.6f", gain_db(573e3));
         $display("gain_600k_db = %.6f", gain_db(600e3));
+        $display("gain_1m_db = %.6f", gain_db(1e6));
         $display("ripple_db = %.6f", band_high - band_low);
         $display("stop_min_db = %.6f", dc_db - stop_worst);
         $display("stop_min_hz = %.0f", stop_worst_hz);

@@ -46,6 +46,20 @@ test model-1.7 {ps3 gathers both Cb2 and Cs, ps4 leaves out g4} {
         [dict get $result ps2]
 } {1 1 0.0}
 
+test model-1.8 {no summer input plate faces Ca's top plate: ps1w and ps1f are zero} {
+    set result [array_case model_array.spice]
+    list [dict get $result ps1w] [dict get $result ps1f]
+} {0.0 0.0}
+test model-1.9 {ps1w averages Ca's top plate to CF4' input plate of its own side, 1.2 and 1.6 fF} {
+    near [dict get [array_case model_array_summer.spice] ps1w] 1.4 1e-9
+} 1
+test model-1.10 {ps1f is the n side's 0.5 fF to C4a's input plate, halved} {
+    near [dict get [array_case model_array_summer.spice] ps1f] 0.25 1e-9
+} 1
+test model-1.11 {ps1 still holds every coupling of the top plate, the other side's plate included} {
+    near [dict get [array_case model_array_summer.spice] ps1] [expr {7.0 + (1.2 + 1.6 + 0.5 + 0.7) / 2}] 1e-9
+} 1
+
 test model-2.1 {the trim DAC's series unit in series with its common plate, mean of both sides} {
     set small [expr {2.0 * 4 + 0.19 * 8}]
     set p [expr {1.0 / (1.0 / $unit + 1.0 / (64 * $small + 10.0))}]
@@ -82,6 +96,10 @@ test model-4.2 {each OTA's input capacitance joins its virtual ground, the trim 
     list [near [dict get $result p1] 221.5 1e-9] [near [dict get $result p4] 471.5 1e-9] \
         [near [dict get $result ps4] 58.0 1e-9] [near [dict get $result ps1] 7.0 1e-9]
 } {1 1 1 1}
+test model-4.4 {ps1w and ps1f pass from the array to the model unchanged} {
+    set result [model::parameters [array_case model_array_summer.spice] 50.0 $amplifiers]
+    list [near [dict get $result ps1w] 1.4 1e-9] [near [dict get $result ps1f] 0.25 1e-9]
+} {1 1}
 test model-4.3 {plusargs carry every parameter by name} {
     model::plusargs {ca 271.5 ota1_gain 2179.06}
 } {+ca=271.5 +ota1_gain=2179.06}
@@ -103,3 +121,24 @@ test edge-1.4 {an unknown bench fails} -body {
 test edge-1.5 {a stray argument fails} -body {
     edge::main {--deck benches/stop.sp}
 } -returnCodes error -match glob -result {usage:*}
+test edge-1.6 {the 1 MHz tone names its figures with the suffix before the unit} {
+    edge::report atten_db 41.153 41.087 _1m
+} {{atten_1m_db = 41.153} {model_atten_1m_db = 41.087000} {model_delta_1m_db = 0.066000}}
+test edge-1.7 {the stop bench runs 600 kHz under the plain names and 1 MHz under _1m} {
+    lindex [dict get $edge::benches stop] 3
+} {{600k gain_600k_db ""} {1meg gain_1m_db _1m}}
+
+set tone_deck "* title\n.param ftone=600k settle=80 record=40\n.csparam tone_hz={ftone}\n.end\n"
+test edge-2.1 {the tone is set on the ftone line and nowhere else} {
+    edge::at_tone $tone_deck 1meg
+} "* title\n.param ftone=1meg settle=80 record=40\n.csparam tone_hz={ftone}\n.end\n"
+test edge-2.2 {the stop deck itself takes the 1 MHz tone} {
+    set body [edge::at_tone [deck::read_file [file join $root benches stop.sp]] 1meg]
+    list [regexp -line {^\.param ftone=1meg settle=} $body] [regexp {600k} $body]
+} {1 0}
+test edge-2.3 {a deck without an ftone line fails} -body {
+    edge::at_tone "* title\n.param settle=80\n" 1meg
+} -returnCodes error -result {the deck sets ftone on 0 .param lines, not one}
+test edge-2.4 {a deck that sets ftone twice fails} -body {
+    edge::at_tone "* title\n.param ftone=600k\n.param ftone=200k\n" 1meg
+} -returnCodes error -result {the deck sets ftone on 2 .param lines, not one}

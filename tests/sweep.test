@@ -29,6 +29,8 @@ set uneven {
 # Gain in dB at one frequency from the charge equations of doc/model.md, solved in z for the
 # phasors of f1, s, f2 and w with a unit input: the sweep's answer without its time steps.
 proc reference_db {parameters frequency} {
+    set ps1w 0.0
+    set ps1f 0.0
     dict with parameters {}
     set angle [expr {-2 * acos(-1) * $frequency / 4e6}]
     set delay [list [expr {cos($angle)}] [expr {sin($angle)}]]
@@ -43,8 +45,8 @@ proc reference_db {parameters frequency} {
 
     # each row: this sample's terms less the last sample's terms times the delay
     set rows [list \
-        [list [term [expr {-$n1 / $a1 - $cf1 - $ca}] [expr {-($cf1 + $p1) / $a1 - $cf1}] $delay] \
-            {0 0} {0 0} {0 0} [list [expr {-$ca}] 0]] \
+        [list [term [expr {-$n1 / $a1 - $cf1 - $ca}] [expr {-($cf1 + $p1) / $a1 - $cf1 - $ps1f}] $delay] \
+            {0 0} {0 0} [term 0 $ps1w $delay] [list [expr {-$ca}] 0]] \
         [list {0 0} [term [expr {-$n2 / $a2 - $cf2}] [expr {-($cf2 + $p2) / $a2 - $cf2}] $delay] \
             [term 0 $cb1 $delay] {0 0} {0 0}] \
         [list {0 0} [list $cs 0] [term [expr {-$n3 / $a3 - $cf3 - $cb2}] \
@@ -131,6 +133,37 @@ test sweep-2.1 {uneven capacitors, strays and gains: DC, 100 kHz and 200 kHz as 
     }
     set result
 } {1 1 1}
+test sweep-2.3 {uneven capacitors, strays and gains: 600 kHz and 1 MHz as the charge equations give} {
+    set result {}
+    foreach {figure frequency} {gain_600k_db 600e3 gain_1m_db 1e6} {
+        lappend result [near [dict get $uneven_figures $figure] [reference_db $uneven $frequency] 2e-6]
+    }
+    set result
+} {1 1}
+test sweep-2.4 {ideal units: 40.846 dB at 600 kHz and 41.082 dB at 1 MHz} {
+    list [near [dict get $ideal_figures gain_600k_db] -40.846092 0.0005] \
+        [near [dict get $ideal_figures gain_1m_db] -41.082143 0.0005]
+} {1 1}
+# Ca's top plate facing the summer's input plates, far larger than drawn so that a swapped
+# sign or a missing term shows
+set facing [dict merge $uneven {ps1w 20 ps1f 15}]
+set facing_figures [model::sweep $facing $folder]
+test sweep-2.5 {ps1w and ps1f: 600 kHz and 1 MHz as the charge equations give} {
+    set result {}
+    foreach {figure frequency} {gain_600k_db 600e3 gain_1m_db 1e6 gain_100k_db 100e3} {
+        lappend result [near [dict get $facing_figures $figure] [reference_db $facing $frequency] 2e-6]
+    }
+    set result
+} {1 1 1}
+test sweep-2.6 {the facing plates move the 600 kHz gain, so the terms are not dropped} {
+    expr {abs([dict get $facing_figures gain_600k_db] - [dict get $uneven_figures gain_600k_db]) > 0.1}
+} 1
+test sweep-2.7 {ps1w and ps1f together above ps1 fail} -body {
+    model::sweep [dict merge $uneven {ps1w 60 ps1f 40}] $folder
+} -returnCodes error -match glob -result {*ps1 less ps1w and ps1f*out of range*}
+test sweep-2.8 {a negative ps1f fails} -body {
+    model::sweep [dict merge $uneven {ps1f -1}] $folder
+} -returnCodes error -match glob -result {*ps1f = -1 is out of range*}
 test sweep-2.2 {finite gain and strays lower the 200 kHz gain} {
     expr {[dict get $uneven_figures gain_200k_db] < [dict get $ideal_figures gain_200k_db] - 0.05}
 } 1

@@ -1,25 +1,39 @@
 #!/usr/bin/env tclsh
-# Tone bench beside the model: the whole filter's gain at one tone on transistors, and the
+# Tone bench beside the model: the whole filter's gain at each tone on transistors, and the
 # model's at this corner. Without options it is the edge bench at 200 kHz.
 
 source [file join [file dirname [info script]] tone.tcl]
 source [file join [file dirname [info script]] model.tcl]
 
 namespace eval edge {
-    # deck, the figure it gives, the model's gain at the same tone, and the sign that turns
-    # that gain into the figure (an attenuation is minus the gain)
+    # deck, the figure it gives, the sign that turns the model's gain into the figure (an
+    # attenuation is minus the gain), then each tone: its frequency, the model's gain there
+    # and the suffix of its figure names (none for the deck's own tone)
     variable benches {
-        edge {benches/edge.sp gain_db gain_200k_db 1}
-        stop {benches/stop.sp atten_db gain_600k_db -1}
+        edge {benches/edge.sp gain_db 1 {{200k gain_200k_db ""}}}
+        stop {benches/stop.sp atten_db -1 {{600k gain_600k_db ""} {1meg gain_1m_db _1m}}}
     }
 }
 
 # The printed lines: the transistors' figure as the tone bench prints it, the model's, and
-# the size of their difference, which the agreement rows bound.
-proc edge::report {figure transistors model} {
+# the size of their difference, which the agreement rows bound. A suffix goes before the
+# unit of each name, so the 1 MHz tone of the stop bench reads atten_1m_db.
+proc edge::report {figure transistors model {suffix ""}} {
+    set figure [regsub {_db$} $figure "${suffix}_db"]
     list [format "%s = %.6g" $figure $transistors] \
         [format "model_%s = %.6f" $figure $model] \
-        [format "model_delta_db = %.6f" [expr {abs($model - $transistors)}]]
+        [format "model_delta%s_db = %.6f" $suffix [expr {abs($model - $transistors)}]]
+}
+
+# The deck with its tone set to frequency (a SPICE number such as 1meg). The deck must set
+# ftone on exactly one .param line of its own.
+proc edge::at_tone {body frequency} {
+    set pattern {^(\.param\s+ftone=)\S+}
+    set count [regsub -all -line -nocase $pattern $body "\\1$frequency" result]
+    if {$count != 1} {
+        error "the deck sets ftone on $count .param lines, not one"
+    }
+    return $result
 }
 
 proc edge::main {arguments} {
@@ -33,16 +47,31 @@ proc edge::main {arguments} {
     if {![dict exists $benches $name]} {
         error "no tone bench $name: [join [dict keys $benches] {, }]"
     }
-    lassign [dict get $benches $name] deck figure model_figure sign
+    lassign [dict get $benches $name] deck figure sign tones
 
+    # transistors, one run a tone
     set body [deck::read_file [file join $model::root $deck]]
-    deck::run $name $body {}
-    set record [file join [deck::setting SIGNOFF_DIR] samples.txt]
-    set transistors [dict get [tone::analyse [tone::read_record $record]] $figure]
-    puts [lindex [report $figure $transistors 0.0] 0]
+    set folder [deck::setting SIGNOFF_DIR]
+    set record [file join $folder samples.txt]
+    set measured {}
+    foreach tone $tones {
+        lassign $tone frequency model_figure suffix
+        file delete $record
+        deck::run $name$suffix [at_tone $body $frequency] {}
+        set transistors [dict get [tone::analyse [tone::read_record $record]] $figure]
+        if {$suffix ne ""} {
+            file rename -force $record [file join $folder samples$suffix.txt]
+        }
+        puts [lindex [report $figure $transistors 0.0 $suffix] 0]
+        lappend measured $transistors
+    }
 
-    set model [expr {$sign * [dict get [model::at_corner] $model_figure]}]
-    puts [join [lrange [report $figure $transistors $model] 1 end] \n]
+    set model [model::at_corner]
+    foreach tone $tones transistors $measured {
+        lassign $tone frequency model_figure suffix
+        set gain [expr {$sign * [dict get $model $model_figure]}]
+        puts [join [lrange [report $figure $transistors $gain $suffix] 1 end] \n]
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

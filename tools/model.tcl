@@ -34,7 +34,7 @@ namespace eval model {
         4 g4 w  {r4a l4a r4b l4b r4c l4c r4d l4d r4r l4r}
     }
 
-    variable sweep_figures {dc_gain_db gain_100k_db gain_200k_db gain_600k_db ripple_db stop_min_db}
+    variable sweep_figures {dc_gain_db gain_100k_db gain_200k_db gain_600k_db gain_1m_db ripple_db stop_min_db}
 }
 
 # Capacitance in fF from a net to every other net but those in skip.
@@ -81,6 +81,15 @@ proc model::array_parameters {path} {
         dict set result p$index [expr {$net / 2}]
         dict set result ps$index [expr {$switched / 2}]
     }
+
+    # the parts of ps1 on the summer's input plates that hold -w and f1 while Ca samples
+    foreach {name plate} {ps1w l4r ps1f l4a} {
+        set sum 0.0
+        foreach side {p n} {
+            set sum [expr {$sum + [ratios::between $capacitances ra$side $plate$side]}]
+        }
+        dict set result $name [expr {$sum / 2}]
+    }
     return $result
 }
 
@@ -109,7 +118,7 @@ proc model::blocks {} {
 # capacitance sits on its virtual-ground net.
 proc model::parameters {array trim blocks} {
     set result [dict create]
-    foreach name {ca cf1 cb1 cf2 cs cb2 cf3 cf4 cf4r c4a c4b c4c c4d ps1 ps2 ps3} {
+    foreach name {ca cf1 cb1 cf2 cs cb2 cf3 cf4 cf4r c4a c4b c4c c4d ps1 ps2 ps3 ps1w ps1f} {
         dict set result $name [dict get $array $name]
     }
     dict set result ps4 [expr {[dict get $array ps4] + $trim}]

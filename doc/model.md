@@ -20,8 +20,15 @@ after  = (CF + C_joined + p + ps) vg - (CF + C_output) vout - sum of C v_far pla
 `p` is the virtual-ground net itself, present in both phases. `ps` is the stray of the
 switched top plates that join the node only while its OTA integrates, and that sit at VCMI
 otherwise. At DC only `ps` counts, because the net's own charge does not change from one
-sample to the next. With the input sampled at the fall of ph1e of cycle n, the four balances
-read, for infinite gain, no strays and no offsets:
+sample to the next. Two parts of OTA1's `ps` do not face a quiet net. In the drawn array
+Ca's top plate lies beside the input plates of CF4' and C4a, which hold -w and f1 on ph1
+while Ca samples, so Ca brings `ps1w w - ps1f f1` to OTA1 on top of its own charge. In the
+stopband that share of the summer's output moves the 600 kHz gain by 0.09 dB at tt
+(`signoff sim signoff/litaf.toml model --corner tt`, 2026-12-23 08:38 without the two terms
+and 09:30 with them, model).
+
+With the input sampled at the fall of ph1e of cycle n, the four balances read, for
+infinite gain, no strays and no offsets:
 
 | Amplifier | Integrates | Capacitors on the node | Update |
 |---|---|---|---|
@@ -81,6 +88,7 @@ number, a coefficient capacitor or gain below 1, or a negative stray stops the r
 | ca cf1 cb1 cf2 cs cb2 cf3 cf4 cf4r c4a c4b c4c c4d | fF | unit counts times 53 | coefficient capacitors |
 | p1 p2 p3 p4 | fF | 53 | virtual-ground nets |
 | ps1 ps2 ps3 ps4 | fF | 90, 62, 168, 249 | switched top-plate strays (the extracted array at tt, with the trim DAC in ps4) |
+| ps1w ps1f | fF | 0, 0 | the parts of ps1 that face the input plates of CF4' and C4a (1.34 and 0.78 fF in the drawn array) |
 | ota1_gain .. ota4_gain | V/V | 3162 | DC differential gain |
 | ota1_offset_mv .. ota4_offset_mv | mV | 0 | input-referred offset, v(inn) - v(inp) at balance |
 | cmp_offset_mv, cmp_noise_mv | mV | 0, 0.1 | comparator trip point and rms noise, referred to w |
@@ -101,7 +109,8 @@ The `model` bench (`tools/model.tcl`) builds the parameters at its corner and ru
   `tools/ratios.tcl` at the kit's nominal MIM density. `p` is each virtual-ground net's
   capacitance to every net but its own feedback capacitor's output plate, and `ps` is the
   capacitance of the switched top plates to every net but their own bottom plates and the
-  virtual ground.
+  virtual ground. `ps1w` and `ps1f` are Ca's top plate's capacitance to the input plates of
+  CF4' and C4a on its own side.
 - `benches/blocks_ota.sp` simulates the four amplifiers (three `ota` and one `ota_sum`, each
   its own instance) in the stage of the `ota` bench at the corner, for the offset at the
   operating point, the gain at the quiescent point (a 1 mHz AC run) and the input
@@ -135,4 +144,14 @@ zero and a gain of 1000. The model-bench row is `signoff sim signoff/litaf.toml 
 come from the parameters that model run printed.
 
 The `edge` bench runs the whole filter and then the same model at its corner, and prints the
-difference of the two gains at 200 kHz as `model_delta_db`.
+difference of the two gains at 200 kHz as `model_delta_db`. The `stop` bench runs the filter
+twice, with a tone at 600 kHz and then at 1 MHz, and prints the differences of the
+attenuations as `model_delta_db` (600 kHz, the one the agreement row bounds) and
+`model_delta_1m_db`, beside the sweep's `gain_600k_db` and `gain_1m_db`.
+
+The model samples both branches at the same instant. The circuit matches them instead: each
+branch's charge lags the input by its switches' on-resistance times its capacitance, and
+Cb2's switches are sized so that its lag equals Ca's at every corner. A lag common to both
+branches only delays the input. A skew between them is not in the model, and it shows at
+once in the stopband, where the output is the small difference of the two branches
+(`doc/failures/model-stopband-gap.md`).
