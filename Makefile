@@ -106,18 +106,21 @@ sequencer:
 flow:
 	tclsh flow/flow.tcl
 
-# The recorded power-up calibration, outside CI: the whole filter on transistors at tt with
-# the sequencer's RTL in d_cosim, from the supply ramp to 20 cycles after done (about 9
-# minutes on one thread), then the model's calibration of the same circuit without mismatch.
+# The recorded power-up calibration, outside CI: the whole filter on transistors with the
+# sequencer's RTL in d_cosim, from the supply ramp to 20 cycles after done (about 9 minutes
+# on one thread), then the model's calibration of the same circuit without mismatch. It runs
+# at tt unless named: make powerup POWERUP_CORNER=ss_cold
 .PHONY: powerup
 POWERUP_CONFIG := benches/powerup/powerup.toml
+POWERUP_CORNER ?= tt
+POWERUP_OUT := build/powerup/$(POWERUP_CORNER)
 powerup: layout
-	@mkdir -p build/powerup
+	@mkdir -p $(POWERUP_OUT)
 	iverilog -g2012 -o build/powerup/litaf_cal_cosim.vvp benches/powerup/litaf_cal_cosim.sv rtl/litaf_cal.sv
-	$(SIGNOFF) sim $(POWERUP_CONFIG) powerup --corner tt --out build/powerup/transistors > build/powerup/transistors.log 2>&1; \
-		status=$$?; cat build/powerup/transistors.log; exit $$status
-	$(SIGNOFF) sim $(CONFIG) calibration --corner tt --samples 0 --out build/powerup/model > build/powerup/model.log 2>&1; \
-		status=$$?; cat build/powerup/model.log; exit $$status
+	$(SIGNOFF) sim $(POWERUP_CONFIG) powerup --corner $(POWERUP_CORNER) --out $(POWERUP_OUT)/transistors > $(POWERUP_OUT)/transistors.log 2>&1; \
+		status=$$?; cat $(POWERUP_OUT)/transistors.log; exit $$status
+	$(SIGNOFF) sim $(CONFIG) calibration --corner $(POWERUP_CORNER) --samples 0 --out $(POWERUP_OUT)/model > $(POWERUP_OUT)/model.log 2>&1; \
+		status=$$?; cat $(POWERUP_OUT)/model.log; exit $$status
 
 # Datasheet plots: the model, the tone benches and the calibration at the three corners into
 # build/plots, then doc/response.png and doc/calibration.png. `make plots-draw` draws from the
