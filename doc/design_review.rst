@@ -3,8 +3,9 @@ Litaf design review
 
 The plan was reviewed before any circuit was designed, against the specification alone,
 and the first stage's circuits were reviewed again before the corner stage (R12 to R17). A
-second review of the plan added R18, and a review of the signed-off landing R19 to R24. Each finding below gives the failing case, its severity,
-the fix, and the run that covers it. Figures name their run and their view.
+second review of the plan added R18, a review of the signed-off landing R19 to R24, and a
+review of the amplifier landing R25 to R30. Each finding below gives the failing case, its
+severity, the fix, and the run that covers it. Figures name their run and their view.
 
 The runs are ``signoff sim signoff/litaf.toml BENCH --corner C`` on the circuits of this
 stage, 2026-12-22 between 18:10 and 18:40 ("corner runs", one thread a run). The model stage
@@ -306,3 +307,83 @@ schematic. The crossings of the ranges are in ``doc/crossings.md``.
        -0.04 and +0.10 dB for ``ota_sum``, within 0.1 dB of gains near 70 dB, so the deck keeps
        the held CMFB. Ratio bench, extracted array: every gradient error 0.000000 %, since
        each group shares its half's centroid.
+   * - R25
+     - The per-draw trim check failed a draw only when the six bits' sum missed full scale by
+       more than 2 %, a window of 1.88 mV at tt, so a dead LSB, an LSB or bit 1 at half size,
+       or bit 0 at 2.38 mV all passed. The test named for a halved bit halved bit 4.
+     - serious
+     - ``blocks::check_trim`` checks each step against twice the one below (within 3 %), the
+       half step against half of bit 0 (within 10 %), the sum's excess over full scale (0 to
+       1.6 %) and the sign of every step, with cases for bit 0 dead, bit 0 halved, bit 1
+       halved, bit 0 0.85 mV high, a doubled half step, too much excess and the worst ratio
+       picked in both orders (``doc/calibration-draw.md``).
+     - 60 draws of the per-draw trim deck (``calibration --corner C --samples 20``,
+       2026-12-23 09:17 to 09:24, extracted array and amplifiers): step ratios 0.981 to
+       1.009, half step 1.004 to 1.038 of half of bit 0, excess 0.25 to 1.17 %. In 150 draws
+       of the earlier deck the old check passed tt draw 97, whose bit 0 read 1.714 mV against
+       1.542 mV at reltol 1e-4.
+   * - R26
+     - ``crossing_ota_gain`` left the pending list on a schematic run, and the amplifier
+       rows ran only at the three corners, so fast and hot at 1.62 V was never judged on the
+       drawn OTAs.
+     - moderate
+     - Every row of ``signoff/amplifiers.toml`` also runs at the other supply of each corner
+       (``at = {vdd = [1.62, 1.98]}``).
+     - ``signoff run signoff/amplifiers.toml`` (2026-12-23 08:22, extracted cells, with the
+       mirrored OTA tracks of R30): least gain 62.98 dB at ff_hot and 1.62 V, 69.64 dB at
+       ss_cold and 1.62 V, 72.38 dB at ss_cold and 1.98 V; CMFB output common mode at most
+       13.46 mV (``cmfb``, ff_hot, 1.62 V) against 20 mV. ``SIGNOFF PASS amplifiers``.
+   * - R27
+     - The stopband gap's cause was a charge per branch, which its own regression
+       contradicted with a term of f2 in f1.
+     - moderate
+     - Two causes, found by scratch runs that cut one coupling each: Ca's top plate faces
+       the summer's CF4' and C4a input plates in the drawn array (1.34 and 0.78 fF a side),
+       which the model had counted as facing a quiet net, and Ca sampled the input 0.19 to
+       0.91 ns later than Cb2 through switches of the same size. The model counts the two
+       couplings (``ps1w``, ``ps1f``, read from the extracted array), and Cb2's input and
+       ph1 right-plate switches are narrower (``tgate_cb2``, ``tgate_cb2_plate``). The stop
+       bench also prints the 1 MHz difference (``doc/failures/model-stopband-gap.md``).
+     - ``stop`` at each corner (2026-12-23 09:34 to 09:40, extracted array and amplifiers,
+       and the model): model minus transistors -0.021, -0.006 and +0.000 dB at 600 kHz and
+       0.069, 0.020 and 0.126 dB at 1 MHz (tt, ss_cold, ff_hot). With the model's term taken
+       out and the input's slope in the regression, the f2 term in f1 is 1.2e-5 of the input.
+   * - R28
+     - The decision noise left out the accumulators' noise on w, which is low-pass and
+       correlated over the 9 votes of a bit, while the model drew independent noise for every
+       decision.
+     - moderate
+     - The noise deck holds the whole filter in ph2 in every draw and senses the charge each
+       accumulator keeps. The estimate has a white part (the summer's kT/C, w held in ph2,
+       the preamplifier) and a low-pass part (each state's new charge carried to w by its
+       response), and the model adds a first-order noise state for the low-pass part, whose
+       pole keeps the variance of a vote's mean
+       (``doc/failures/decision-noise-without-accumulators.md``).
+     - ``calibration`` runs of 2026-12-23 08:59 to 09:02 (8 draws at tt, 4 at ss_cold and
+       ff_hot, extracted array and amplifiers): white 0.540 to 0.655 mV, low-pass 0.236 to
+       0.308 mV rms. Three of 16 draws end 0.7 to 1.4 mV further out than with the white
+       part alone. The sign-off run's 200 draws at each corner use the two parts.
+   * - R29
+     - The only power-up calibration on transistors predated the OTA change, the drawn
+       cells and the latch flag.
+     - moderate
+     - ``make powerup`` takes its corner, and was run again at tt and ss_cold on the
+       present circuit (``doc/powerup.md``).
+     - POWERUP_RESULT
+   * - R30
+     - Smaller defects: the OTA layout put side 2's tracks after the shared nets, so f2's
+       stubs carried 28 um more metal 1 than f1's (56 um in ``ota_sum``) and outp 8 um more
+       than outn; the block runs were dated to a circuit they did not run; the bias current
+       and OTA4 offset budgets were not in the pending list; the latch flag was set by p1
+       while p1e held the latch clock low.
+     - minor
+     - Each side net's track now sits beside its mirror, with the pair order swapped in the
+       rows that balance every pair's stubs (``layout/ota.tcl``). The block runs were run
+       again on the present circuit and dated. ``bias_current`` and ``ota4_offset`` are in
+       ``signoff/pending``. The flag is set by p1e (``ip/clkdrv.spice``).
+     - Stub lengths from the drawing script: f1 and f2 58.1 um each in ``ota`` (116.2 um in
+       ``ota_sum``), outp and outn 45.0 um, inp and inn 13.9 um, s1 and s2 29.0 um. Extracted
+       wiring (``signoff run signoff/amplifiers.toml``, 08:22): f1 90.27 and f2 90.70 fF,
+       outp 104.07 and outn 103.66 fF in ``ota``. ``comparator`` and ``trim`` at each corner
+       with two draws (08:51 to 09:09, the present latch flag and OTA layout): 0 wrong
+       decisions of 1408 at half a step or more at every corner.
