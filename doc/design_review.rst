@@ -369,7 +369,10 @@ schematic. The crossings of the ranges are in ``doc/crossings.md``.
      - moderate
      - ``make powerup`` takes its corner, and was run again at tt and ss_cold on the
        present circuit (``doc/powerup.md``).
-     - POWERUP_RESULT
+     - ``signoff sim benches/powerup/powerup.toml powerup --corner C`` (2026-12-23 10:13, on
+       commit 5aee5ba, extracted array and amplifiers, RTL in d_cosim): done at cycle 328 at
+       both corners, code 32 with -0.743 mV before and +0.691 mV after at tt, code 31 with
+       -0.648 mV at ss_cold, each within half a step; 7 min 51 s and 7 min 49 s on one thread.
    * - R30
      - Smaller defects: the OTA layout put side 2's tracks after the shared nets, so f2's
        stubs carried 28 um more metal 1 than f1's (56 um in ``ota_sum``) and outp 8 um more
