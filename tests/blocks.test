@@ -212,3 +212,15 @@ test blocks-5.16 {the tt draw's half step is 1.0328 of half bit 0} {
 test blocks-5.17 {two bits 2 % off in opposite directions pass} {
     expr {[lindex [trim_case blocks_trim_worst_high.txt] 0] ne "failed"}
 } 1
+
+test blocks-6.1 {a draw read again has every reltol of its deck at 1e-4} {
+    set text [blocks::tightened ".option klu reltol=1e-2 trtol=50\noption reltol=1e-3 trtol=7\n"]
+    list [regexp -all {reltol=1e-4} $text] [regexp -all {reltol=1e-[23]} $text] [string match *trtol=50* $text]
+} {2 0 1}
+test blocks-6.2 {a deck with no reltol cannot be read again tighter} {
+    list [catch {blocks::tightened ".tran 1n 1u\n"} message] $message
+} {1 {the deck sets no reltol to tighten}}
+test blocks-6.3 {the trim deck tightens in both of its tolerances} {
+    set text [blocks::tightened [deck::read_file [file join $root benches blocks_trim.sp]]]
+    list [regexp -all {reltol=1e-4} $text] [regexp -all {reltol=1e-[123]\M} $text]
+} {2 0}

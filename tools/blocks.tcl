@@ -51,11 +51,28 @@ proc blocks::run {name folder} {
         error "no deck '$name': one of [join [dict keys $decks] {, }]"
     }
     lassign [dict get $decks $name] body figures
-    set result [deck::run blocks_$name [deck::read_file [file join $root $body]] $figures $folder]
+    set text [deck::read_file [file join $root $body]]
+    set result [deck::run blocks_$name $text $figures $folder]
     if {$name eq "trim"} {
-        check_trim $result
+        # At reltol 1e-3 about one draw in 300 reads a single step a few tenths of a mV off,
+        # which the check catches. Such a draw is read again at 1e-4, and that reading must
+        # pass the check too.
+        if {[catch {check_trim $result} message]} {
+            puts "trim deck: $message; read again at reltol 1e-4"
+            set result [deck::run blocks_trim_tight [tightened $text] $figures $folder]
+            check_trim $result
+        }
     }
     return $result
+}
+
+# The deck body with every reltol it sets made 1e-4.
+proc blocks::tightened {text} {
+    set count [regsub -all {reltol=[0-9.eE+-]+} $text reltol=1e-4 text]
+    if {$count == 0} {
+        error "the deck sets no reltol to tighten"
+    }
+    return $text
 }
 
 # The bit whose step lies furthest from twice the step of the bit below, and its step over
