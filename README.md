@@ -58,9 +58,12 @@ metal 4 over a metal 3 vss plane, between vss lines.
 Both OTAs are built from single-finger transistors in rows, each row in its own tap ring
 between dummies. Every row alternates the two sides' fingers, and the input pair and the top
 sources take two rows in opposite order, so each pair shares its centroid. Side 1 nets run to
-metal 3 trunks on the left and side 2 nets to the mirrored trunks on the right, so the fold
-nodes and outputs of both sides see the same length and neighbours. `ota_sum` has twice the
-fingers of `ota` and no load capacitors.
+metal 3 trunks on the left and side 2 nets to the mirrored trunks on the right. In each row
+a side net's track lies beside its mirror's, and the pair order swaps in the rows that even
+out the stubs, so f1 and f2, outp and outn, inp and inn and s1 and s2 carry the same length
+of metal 1 (f1 and f2 58.1 um each in `ota`). Extracted, f1 carries 90.27 fF and f2 90.70 fF,
+outp 104.07 fF and outn 103.66 fF in `ota` (`signoff run signoff/amplifiers.toml`, 08:22).
+`ota_sum` has twice the fingers of `ota` and no load capacitors.
 
 In the CMFB cells each transmission gate stands in a column, its n half in a row inside a
 substrate-tap ring and its p half in a row inside a well-tap ring, each row with its two clock
@@ -70,15 +73,15 @@ half.
 
 `signoff/caparray.toml` and `signoff/amplifiers.toml` check each drawn cell (DRC in Magic and
 KLayout, LVS, extraction) and hold one row on each cell alone, from its extracted view at
-every corner:
+every corner and at both ends of the supply there (the table gives the worst of the two):
 
 | Cell | Row | tt | ss_cold | ff_hot | Limit | Area (um2) |
 |---|---|---|---|---|---|---|
 | `caparray` | worst coefficient ratio error, wiring counted | 0.037 | | | at most 0.2 % | 63551 |
-| `ota` | least DC gain over +-0.26 V a side | 70.2 | 69.6 | 68.6 | at least 60 dB | 11379 |
-| `ota_sum` | least DC gain over +-0.26 V a side | 70.2 | 69.6 | 68.6 | at least 60 dB | 13886 |
-| `cmfb` | output common mode of an `ota` stage it holds, off vcmo | 13.1 | 12.0 | 12.6 | at most 20 mV | 939 |
-| `cmfb_sum` | the same for an `ota_sum` stage | 12.3 | 11.3 | 12.5 | at most 20 mV | 1304 |
+| `ota` | least DC gain over +-0.26 V a side | 67.6 | 69.6 | 63.0 | at least 60 dB | 11379 |
+| `ota_sum` | least DC gain over +-0.26 V a side | 67.6 | 69.6 | 63.0 | at least 60 dB | 13886 |
+| `cmfb` | output common mode of an `ota` stage it holds, off vcmo | 13.4 | 12.0 | 13.5 | at most 20 mV | 939 |
+| `cmfb_sum` | the same for an `ota_sum` stage | 12.5 | 11.3 | 12.7 | at most 20 mV | 1304 |
 
 The ratio row comes from the extracted netlist and needs no corner. Beside it the ratio
 bench prints each ratio's error under a gradient of 1 % per 100 um in x and in y, from the
@@ -104,68 +107,59 @@ extracted array's capacitors and the blocks simulated at that corner. Min and ma
 the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and
 ff_hot (1.98 V, 125 C, low R and C). The runs, all on 2026-12-23:
 
-- "sign-off run": `bash .ci/run` on a clean clone with an empty HOME, started at 04:16 on
-  the last circuit change. It ran `signoff run` on the three configurations: `SIGNOFF PASS
-  caparray`, `SIGNOFF PASS amplifiers`, and `SIGNOFF OPEN litaf` with 20 of 20 rows of the
-  specification met and the project's own 600 kHz agreement row open (`signoff/pending`).
-  Its calibration rows ran 200 seeded mismatch draws at each corner, each draw's blocks on
+- "sign-off run": `bash .ci/run` on a clean clone with an empty HOME, started at 12:05 on
+  commit 926eb29. It ran `signoff run` on the three configurations, ending `SIGNOFF PASS caparray`, `SIGNOFF PASS amplifiers` and, on `litaf`, 21 of 21 rows met (its faults and verdict are in the closing note of that run). Its
+  calibration rows ran 200 seeded mismatch draws at each corner, each draw's blocks on
   transistors and then the model with the sequencer's RTL;
-- "corner runs": `signoff sim signoff/litaf.toml BENCH --corner C` between 03:22 and 03:41,
-  on the same circuits but for the latch-clock flag in `clkdrv`, which only acts in
-  calibration;
-- "block runs": the `comparator` and `trim` benches at each corner after the latch-clock
-  change (about 02:30 to 03:20);
-- "power-up runs": `make powerup` on 2026-12-22 at tt and ss_cold, on the circuits before
-  this stage's OTA and latch-clock changes. They were not run again (`doc/powerup.md`).
+- "block runs": `signoff sim signoff/litaf.toml comparator trim --corner C --samples 2`
+  between 08:51 and 09:09, with the latch flag set by ph1e and the mirrored OTA tracks
+  (neither bench holds Cb2's switches, the only later circuit change);
+- "power-up runs": `signoff sim benches/powerup/powerup.toml powerup --corner C` at tt and
+  ss_cold, at 10:13 on commit 5aee5ba, the present circuit (`doc/powerup.md`).
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run, view |
 |---|---|---|---|---|---|---|
-| Gain at 100 kHz, 1 Vpp | -0.302 | -0.299 | -0.293 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array and amplifiers |
-| Gain at 100 kHz, 5 mismatch draws at tt | -0.302 | | -0.291 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array and amplifiers |
-| Gain at 200 kHz | -0.162 | -0.156 | -0.146 | dB | -0.5 to 0.5 | sign-off run, edge, extracted array and amplifiers |
-| Attenuation at 600 kHz | 40.57 | 40.72 | 40.77 | dB | at least 37 | sign-off run, stop, extracted array and amplifiers |
-| Passband ripple, DC to 200 kHz | 0.2756 | 0.2757 | 0.2758 | dB | at most 0.5 | sign-off run, model |
-| Least attenuation, 600 kHz to 2 MHz | 40.915 | 40.919 | 40.937 | dB | at least 37 (stretch 40) | sign-off run, model |
-| Model minus transistors at 200 kHz | 0.0041 | 0.0052 | 0.0052 | dB | at most 0.2 | sign-off run, edge, model and extracted array and amplifiers |
-| Model minus transistors at 600 kHz | 0.189 | 0.210 | 0.364 | dB | at most 0.05 (the project's row, open) | sign-off run, stop, model and extracted array and amplifiers |
-| Model minus transistors at 100 kHz | 0.006 | 0.011 | 0.011 | dB | | corner runs, model against passband |
-| THD, 1 Vpp at 100 kHz | -83.4 | -83.4 | -75.2 | dB | at most -60 | sign-off run, passband, extracted array and amplifiers |
-| Supply power | 0.841 | 0.948 | 1.090 | mW | at most 1.5 at tt | sign-off run (tt) and corner runs, passband, extracted array and amplifiers |
-| Phase margin, differential, worst of 8 loops | 65.4 | 67.7 | 73.0 | deg | at least 60 | sign-off run, stability, extracted array and amplifiers |
-| Phase margin, common mode, worst of 8 loops | 87.7 | 89.6 | 89.8 | deg | at least 45 | sign-off run, stability, extracted array and amplifiers |
+| Gain at 100 kHz, 1 Vpp | -0.302 | -0.299 | -0.294 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array and amplifiers |
+| Gain at 100 kHz, 5 mismatch draws at tt | -0.302 |  | -0.291 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array and amplifiers |
+| Gain at 200 kHz | -0.164 | -0.159 | -0.150 | dB | -0.5 to 0.5 | sign-off run, edge, extracted array and amplifiers |
+| Attenuation at 600 kHz | 40.84 | 40.86 | 40.87 | dB | at least 37 | sign-off run, stop, extracted array and amplifiers |
+| Passband ripple, DC to 200 kHz | 0.2759 | 0.2773 | 0.2776 | dB | at most 0.5 | sign-off run, model |
+| Least attenuation, 600 kHz to 2 MHz | 40.807 | 40.811 | 40.829 | dB | at least 37 (stretch 40) | sign-off run, model |
+| Model minus transistors at 200 kHz | 0.0009 | 0.0081 | 0.0081 | dB | at most 0.2 | sign-off run, edge, model and extracted array and amplifiers |
+| Model minus transistors at 600 kHz | 0.0062 | 0.0205 | 0.0205 | dB | at most 0.05 (the project's row) | sign-off run, stop, model and extracted array and amplifiers |
+| THD, 1 Vpp at 100 kHz | -78.9 | -78.6 | -75.2 | dB | at most -60 | sign-off run, passband, extracted array and amplifiers |
+| Supply power at tt | 0.948 | 0.948 | 0.948 | mW | at most 1.5 | sign-off run, passband, extracted array and amplifiers |
+| Phase margin, differential, worst of 8 loops | 65.4 | 67.6 | 73.0 | deg | at least 60 | sign-off run, stability, extracted array and amplifiers |
+| Phase margin, common mode, worst of 8 loops | 87.7 | 89.6 | 89.9 | deg | at least 45 | sign-off run, stability, extracted array and amplifiers |
 | Start-up after the 10 us ramp, 20 mV band | 7 | 10 | 10 | cycles | at most 100 | sign-off run, startup, extracted array and amplifiers |
 | In-band SNR against 1 Vpp, estimate | 65.3 | 66.8 | 67.9 | dB | stretch, no limit | sign-off run, noise, extracted array and amplifiers |
-| Output offset before calibration, worst of 200 draws | 14.66 | 14.66 | 15.02 | mV | at most 47 (stretch) | sign-off run, model |
-| Output offset before calibration, sigma of 200 draws | 5.07 | 5.07 | 5.17 | mV | | sign-off run, model |
-| Output offset after calibration, worst of 200 draws | 1.26 | 1.74 | 1.74 | mV | at most 3 | sign-off run, model with the RTL |
-| Comparator decision noise referred to the output, estimate | 0.53 | 0.55 | 0.66 | mV rms | | sign-off run, calibration, `.noise` of each draw |
-| Calibration time, every draw | 328 | 328 | 328 | cycles | at most 512 | sign-off run, model with the RTL |
-| Power-up calibration on transistors, offset left | -0.64 | +0.70 | | mV | at most 3 | power-up runs of 2026-12-22 at ss_cold and tt, circuits before this stage |
-| Sequencer bench: failures, unknown outputs after reset | | 0, 0 | | | 0 | sign-off run, RTL in Icarus |
-| Sequencer flow: violations, setup and hold slack | | 0, 46.3, 0.233 | | -, ns, ns | 0, at least 0 | sign-off run, sky130hd, slow and fast with 5 % derate |
-| OTA DC gain over +-0.26 V a side, `ota` and `ota_sum` | 68.6 | 70.2 | 70.2 | dB | at least 60 | sign-off run, amplifiers, extracted OTA |
-| OTA DC gain with the clocked CMFB less the held one | -0.08 | -0.04 | +0.10 | dB | | corner runs, ota_cmfb, extracted OTA and CMFB |
-| Comparator input offset, sigma of 64 pairs | 0.149 | 0.161 | 0.221 | mV | at most 0.3 (plan) | block runs, comparator, schematic |
+| Output offset before calibration, worst of 200 draws | 14.61 | 14.61 | 14.96 | mV | at most 47 (stretch) | sign-off run, model |
+| Output offset after calibration, worst of 200 draws | 1.36 | 1.36 | 1.53 | mV | at most 3 | sign-off run, model with the RTL |
+| Calibration time, every draw | 328 |  | 328 | cycles | at most 512 | sign-off run, model with the RTL |
+| OTA DC gain over +-0.26 V a side, both supplies | 62.98 | 67.55 to 71.31 | 72.38 | dB | at least 60 | sign-off run, amplifiers, extracted cell |
+| CMFB output common mode off vcmo, `ota` stage, both supplies | 11.68 | 13.01 to 13.37 | 13.46 | mV | at most 20 | sign-off run, amplifiers, extracted cell |
+| the same, `ota_sum` stage | 11.03 | 12.14 to 12.46 | 12.72 | mV | at most 20 | sign-off run, amplifiers, extracted cell |
+| Power-up calibration on transistors, offset left | -0.648 | +0.691 | | mV | at most 3 | power-up runs at ss_cold and tt |
+| Comparator input offset, sigma of 64 pairs | 0.146 | 0.153 to 0.167 | 0.229 | mV | at most 0.3 (plan) | block runs, comparator, schematic |
 | Comparator wrong decisions at half a trim step or more | 0 | 0 | 0 | of 1408 | 0 | block runs, comparator, schematic |
-| Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.62 | mV | 1.5 at 1.8 V | block runs, trim, extracted array |
+| Trim step, mean of codes 0 to 63 | 1.356 | 1.491 | 1.621 | mV | 1.5 at 1.8 V | block runs, trim, extracted array |
 | Trim range | +-42.7 | +-47.0 | +-51.0 | mV | +-47 at 1.8 V | block runs, trim, extracted array |
 
-The power and trim rows run from ss_cold to ff_hot as the supply does; power at ss_cold and
-ff_hot is from the corner runs, since the sign-off run measures it at tt only. THD moved by
-up to 5.8 dB between the corner runs and the sign-off run, whose netlists differ only by
-the two gates of the latch-clock flag: at that level it follows the integration, as design
-review R17 found. The model's 600 kHz miss is explained in
-`doc/failures/model-stopband-gap.md`. The crossings of the ranges are in `doc/crossings.md`:
-the OTA gain at ff_hot_lv now reads 63.0 dB (schematic OTAs, no mismatch), and the
-comparator and trim findings there were the benches' tolerance, not the circuits.
+The trim rows run from ss_cold to ff_hot as the supply does. The sign-off run measures power
+at tt only. The model's agreement with the transistors at 600 kHz is the project's own row
+(`model_stop_agreement`); the two terms that the model lacked before, Ca's coupling to the
+summer's input plates and the two branches' sampling skew, are in
+`doc/failures/model-stopband-gap.md`. The 1 MHz difference is printed beside it and has no
+row. The crossings of the ranges are in `doc/crossings.md`, from the circuits before this
+stage; `make crossings` was not run again.
 
-The sign-off run took 55 min 41 s on 8 cores (226 tests passed, the 4 planted faults
-caught), against the 30 minutes aimed at; most of it is the 600 calibration draws. One
-passband run (161 cycles) at tt takes about 3 minutes on one thread with the amplifiers extracted (three runs sharing the machine). One
-calibration draw takes about 26 s on one thread (8 draws at a time), against a budget of
-10 s: about 2 s for the amplifier deck, 4 s for the comparator at reltol 1e-4, 18 s for the
-trim DAC's 30 cycles with OTA4 and its CMFB extracted, 2 s for the noise deck and under a
-second for the model with the RTL in Icarus. Both budgets are listed in `signoff/pending`.
+The first clean-clone run of this stage (10:30) took 39 min 42 s on 8 cores and 273
+CPU-minutes (user plus system), against the 30 minutes and 200 CPU-minutes aimed at; it
+failed on two ff_hot draws whose trim steps the trim check caught, which are now read again
+at reltol 1e-4. Most of the time is the 600 calibration draws. One draw takes about 16.5 s
+alone on one thread at tt (trim deck 10.2 s, comparator 2.1 s, noise 3.2 s, OTA 0.8 s,
+10:02), against a budget of 10 s with 8 at a time. Both budgets are listed in
+`signoff/pending`, with the attempts in `doc/failures/calibration-draw-over-budget.md`.
 
 ## Signals
 
@@ -209,7 +203,7 @@ after `make layout` has drawn the cells into `build/layout`. Other targets:
 | `make sequencer` | the sequencer's self-checking bench in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd, into `build/flow` |
 | `make blocks` | the block benches at tt with two mismatch draws |
-| `make powerup` | the recorded power-up calibration, outside CI (about 9 minutes) |
+| `make powerup` | the recorded power-up calibration at tt, or at POWERUP_CORNER, outside CI (about 8 minutes) |
 | `make crossings` | the crossings of the ranges, outside CI (about half an hour on 8 cores) |
 | `make plots` | the model, the tone benches and 200 calibration draws at each corner into `build/plots`, then `doc/response.png` and `doc/calibration.png` (`make plots-draw` draws from runs already there) |
 | `make picture` | a picture of each drawn cell: `doc/caparray.png`, `doc/ota.png`, `doc/ota_sum.png`, `doc/cmfb.png`, `doc/cmfb_sum.png` |

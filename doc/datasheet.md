@@ -79,51 +79,47 @@ array's capacitors and the amplifiers, comparator, noise and trim DAC simulated 
 corner. Min and max are over the three corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
 high R and C) and ff_hot (1.98 V, 125 C, low R and C).
 
-Runs, all on 2026-12-23 unless named:
-- sign-off run: `bash .ci/run` on a clean clone, started at 04:16, which ran `signoff run` on
-  `signoff/caparray.toml`, `signoff/amplifiers.toml` and `signoff/litaf.toml`, with 200
-  seeded mismatch draws at each corner for the calibration rows;
-- corner runs: `signoff sim signoff/litaf.toml BENCH --corner C` between 03:22 and 03:41,
-  the same circuits but for the latch-clock flag in `clkdrv`, which acts only in calibration;
-- block runs: the `comparator` and `trim` benches at each corner after the latch-clock
-  change, about 02:30 to 03:20;
-- power-up runs: `make powerup` on 2026-12-22 at tt and ss_cold, on the circuits before the
-  OTA and latch-clock changes of 2026-12-23 (`doc/powerup.md`), not run again.
+Runs, all on 2026-12-23:
+- sign-off run: `bash .ci/run` on a clean clone, started at 12:05 on commit 926eb29, which ran
+  `signoff run` on `signoff/caparray.toml`, `signoff/amplifiers.toml` and
+  `signoff/litaf.toml`, with 200 seeded mismatch draws at each corner for the calibration
+  rows;
+- block runs: `signoff sim signoff/litaf.toml comparator trim --corner C --samples 2`,
+  08:51 to 09:09, on the present comparator, clock drivers and summer;
+- power-up runs: `signoff sim benches/powerup/powerup.toml powerup --corner C` at tt and
+  ss_cold, 10:13, on the present circuit (`doc/powerup.md`).
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run, view |
 |---|---|---|---|---|---|---|
-| Gain at 100 kHz, 1 Vpp | -0.302 | -0.299 | -0.293 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array and amplifiers |
-| Gain at 100 kHz, 5 mismatch draws at tt | -0.302 | | -0.291 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array and amplifiers |
-| Gain at 200 kHz | -0.162 | -0.156 | -0.146 | dB | -0.5 to 0.5 | sign-off run, edge, extracted array and amplifiers |
-| Attenuation at 600 kHz | 40.57 | 40.72 | 40.77 | dB | at least 37 | sign-off run, stop, extracted array and amplifiers |
-| Passband ripple, DC to 200 kHz | 0.2756 | 0.2757 | 0.2758 | dB | at most 0.5 | sign-off run, model |
-| Least attenuation, 600 kHz to 2 MHz | 40.915 | 40.919 | 40.937 | dB | at least 37 (stretch 40) | sign-off run, model |
-| Model minus transistors at 200 kHz | 0.0041 | 0.0052 | 0.0052 | dB | at most 0.2 | sign-off run, edge, model and extracted array and amplifiers |
-| Model minus transistors at 600 kHz | 0.189 | 0.210 | 0.364 | dB | at most 0.05 (the project's row, open) | sign-off run, stop, model and extracted array and amplifiers |
-| THD, 1 Vpp at 100 kHz | -83.4 | -83.4 | -75.2 | dB | at most -60 | sign-off run, passband, extracted array and amplifiers |
-| Supply power | 0.841 | 0.948 | 1.090 | mW | at most 1.5 at tt | sign-off run (tt) and corner runs, passband, extracted array and amplifiers |
-| Phase margin, differential, worst of 8 loops | 65.4 | 67.7 | 73.0 | deg | at least 60 | sign-off run, stability, extracted array and amplifiers |
-| Phase margin, common mode, worst of 8 loops | 87.7 | 89.6 | 89.8 | deg | at least 45 | sign-off run, stability, extracted array and amplifiers |
+| Gain at 100 kHz, 1 Vpp | -0.302 | -0.299 | -0.294 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array and amplifiers |
+| Gain at 100 kHz, 5 mismatch draws at tt | -0.302 |  | -0.291 | dB | -0.5 to 0.5 | sign-off run, passband, extracted array and amplifiers |
+| Gain at 200 kHz | -0.164 | -0.159 | -0.150 | dB | -0.5 to 0.5 | sign-off run, edge, extracted array and amplifiers |
+| Attenuation at 600 kHz | 40.84 | 40.86 | 40.87 | dB | at least 37 | sign-off run, stop, extracted array and amplifiers |
+| Passband ripple, DC to 200 kHz | 0.2759 | 0.2773 | 0.2776 | dB | at most 0.5 | sign-off run, model |
+| Least attenuation, 600 kHz to 2 MHz | 40.807 | 40.811 | 40.829 | dB | at least 37 (stretch 40) | sign-off run, model |
+| Model minus transistors at 200 kHz | 0.0009 | 0.0081 | 0.0081 | dB | at most 0.2 | sign-off run, edge, model and extracted array and amplifiers |
+| Model minus transistors at 600 kHz | 0.0062 | 0.0205 | 0.0205 | dB | at most 0.05 (the project's row) | sign-off run, stop, model and extracted array and amplifiers |
+| THD, 1 Vpp at 100 kHz | -78.9 | -78.6 | -75.2 | dB | at most -60 | sign-off run, passband, extracted array and amplifiers |
+| Supply power at tt | 0.948 | 0.948 | 0.948 | mW | at most 1.5 | sign-off run, passband, extracted array and amplifiers |
+| Phase margin, differential, worst of 8 loops | 65.4 | 67.6 | 73.0 | deg | at least 60 | sign-off run, stability, extracted array and amplifiers |
+| Phase margin, common mode, worst of 8 loops | 87.7 | 89.6 | 89.9 | deg | at least 45 | sign-off run, stability, extracted array and amplifiers |
 | Start-up after the 10 us ramp, 20 mV band | 7 | 10 | 10 | cycles | at most 100 | sign-off run, startup, extracted array and amplifiers |
 | In-band SNR against 1 Vpp, estimate | 65.3 | 66.8 | 67.9 | dB | stretch, no limit | sign-off run, noise, extracted array and amplifiers |
-| Output offset before calibration, worst of 200 draws | 14.66 | 14.66 | 15.02 | mV | at most 47 (stretch) | sign-off run, model |
-| Output offset before calibration, sigma of 200 draws | 5.07 | 5.07 | 5.17 | mV | | sign-off run, model |
-| Output offset after calibration, worst of 200 draws | 1.26 | 1.74 | 1.74 | mV | at most 3 | sign-off run, model with the RTL |
-| Comparator decision noise referred to the output, estimate | 0.53 | 0.55 | 0.66 | mV rms | | sign-off run, calibration, `.noise` of each draw |
-| Calibration time, every draw | 328 | 328 | 328 | cycles | at most 512 | sign-off run, model with the RTL |
-| Power-up calibration on transistors, offset left | -0.64 | +0.70 | | mV | at most 3 | power-up runs of 2026-12-22 at ss_cold and tt, circuits before this stage |
-| Sequencer flow: violations, setup and hold slack | | 0, 46.3, 0.233 | | -, ns, ns | 0, at least 0 | sign-off run, sky130hd, slow and fast with 5 % derate |
-| OTA DC gain over +-0.26 V a side, `ota` and `ota_sum` | 68.6 | 70.2 | 70.2 | dB | at least 60 | sign-off run, amplifiers, extracted OTA |
-| Comparator input offset, sigma of 64 pairs | 0.149 | 0.161 | 0.221 | mV | at most 0.3 (plan) | block runs, comparator, schematic |
-| Trim step, mean of codes 0 to 63 | 1.36 | 1.49 | 1.62 | mV | 1.5 at 1.8 V | block runs, trim, extracted array |
+| Output offset before calibration, worst of 200 draws | 14.61 | 14.61 | 14.96 | mV | at most 47 (stretch) | sign-off run, model |
+| Output offset after calibration, worst of 200 draws | 1.36 | 1.36 | 1.53 | mV | at most 3 | sign-off run, model with the RTL |
+| Calibration time, every draw | 328 |  | 328 | cycles | at most 512 | sign-off run, model with the RTL |
+| OTA DC gain over +-0.26 V a side, both supplies | 62.98 | 67.55 to 71.31 | 72.38 | dB | at least 60 | sign-off run, amplifiers, extracted cell |
+| CMFB output common mode off vcmo, `ota` stage, both supplies | 11.68 | 13.01 to 13.37 | 13.46 | mV | at most 20 | sign-off run, amplifiers, extracted cell |
+| the same, `ota_sum` stage | 11.03 | 12.14 to 12.46 | 12.72 | mV | at most 20 | sign-off run, amplifiers, extracted cell |
+| Power-up calibration on transistors, offset left | -0.648 | +0.691 | | mV | at most 3 | power-up runs at ss_cold and tt |
+| Comparator input offset, sigma of 64 pairs | 0.146 | 0.153 to 0.167 | 0.229 | mV | at most 0.3 (plan) | block runs, comparator, schematic |
+| Comparator wrong decisions at half a trim step or more | 0 | 0 | 0 | of 1408 | 0 | block runs, comparator, schematic |
+| Trim step, mean of codes 0 to 63 | 1.356 | 1.491 | 1.621 | mV | 1.5 at 1.8 V | block runs, trim, extracted array |
 | Trim range | +-42.7 | +-47.0 | +-51.0 | mV | +-47 at 1.8 V | block runs, trim, extracted array |
 
-The power and trim rows run from ss_cold to ff_hot as the supply does. The model's ripple
-is within 0.001 dB of the ideal unit counts' 0.275 dB and its stopband floor 0.07 to 0.09 dB
-above their 40.85 dB, because the extracted ratios err by at most 0.037 % and the OTAs give
-2900 to 3900 V/V. The model reads the stopband 0.19 to 0.36 dB higher than the transistors at
-600 kHz, a known miss of the model (`doc/failures/model-stopband-gap.md`): the transistors
-themselves keep at least 40.57 dB there.
+The trim rows run from ss_cold to ff_hot as the supply does, and the sign-off run measures
+power at tt only. The model agrees with the transistors at 600 kHz within 0.021 dB at every corner
+(`doc/failures/model-stopband-gap.md`).
 
 ![Magnitude response](response.png)
 
@@ -152,19 +148,19 @@ calibration with its own wait. If `cal` falls before the end, the last complete 
 after reset) goes back on the pins. `doc/sequencer.md` has the states.
 
 Over 200 seeded mismatch draws at each corner (sign-off run), the output offset before
-calibration has a sigma of 5.1 to 5.2 mV and reaches 15.0 mV at worst (ss_cold), well inside
-the +-42.5 mV range at 1.62 V. After calibration every draw ends within 1.74 mV (tt), 1.44 mV
-(ss_cold) and 1.26 mV (ff_hot), and every draw takes 328 cycles. Each draw's amplifier
+calibration reaches 14.96 mV at worst, well inside the +-42.5 mV range at 1.62 V. After
+calibration every draw ends within 1.53 mV, and every draw takes 328 cycles. Each draw's amplifier
 offsets and gains, comparator trip point, trim steps and decision noise come from transistor
 runs of that draw with the extracted array and amplifiers, and the model with the
 sequencer's RTL then runs the power-up calibration from a random start-up state. The decision
-noise is an estimate from `.noise`, since ngspice's devices are silent in a transient: the
-kT/C that the summer samples on ph1, w's noise with the summer held in ph2, and the
-preamplifier's input-referred noise, added in power. It comes to 0.54 to 0.56 mV rms at tt,
-0.53 to 0.62 mV at ss_cold and 0.64 to 0.66 mV at ff_hot, and it is why some draws end beyond
-half a step. The whole circuit on transistors with the RTL (power-up runs of 2026-12-22 at
-tt and ss_cold, on the circuits before this stage's changes, `doc/powerup.md`) reached done
-at cycle 328 with +0.70 and -0.64 mV left.
+noise is an estimate from `.noise`, since ngspice's devices are silent in a transient. It has
+two parts, each referred to the output. The white part (the kT/C that the summer samples on
+ph1, w's noise with the filter held in ph2, and the preamplifier) is drawn afresh at every
+decision. The low-pass part is the accumulators' own noise, which the filter carries from
+cycle to cycle, so it changes little over the 9 decisions of a vote. The model gives it a
+first-order noise state whose pole keeps the variance of a vote's mean. In calibration runs of 8 draws at tt and 4 at the other corners (08:59 to 09:02) the white part was 0.54 to 0.66 mV rms and the low-pass part 0.24 to 0.31 mV rms. The whole
+circuit on transistors with the RTL (power-up runs) reached done at cycle 328 on code 32
+with +0.691 mV left at tt and on code 31 with -0.648 mV at ss_cold.
 
 The picture below is from the 200-draw calibration runs of 2026-12-22, with the stated
 decision noise of that stage, and was not drawn again.
@@ -217,9 +213,8 @@ signoff/amplifiers.toml` (2026-12-23, DRC in Magic and KLayout, LVS and extracti
 
 ## Open items
 
-`signoff/pending` lists what is not met. The model reads the attenuation at 600 kHz 0.19 to
-0.36 dB higher than the transistors, against the project's own 0.05 dB row, because it lacks
-the signal-dependent charge of the right-plate switches (`doc/failures/model-stopband-gap.md`).
-One calibration draw takes about 26 s on one thread against a budget of 10 s. The bias draws
-42 uA against a 30 uA budget, and OTA4's input offset read 1.22 and 1.35 mV in two draws at tt against its 1 mV sigma
-budget. The clock drivers, switches, bias, trim DAC and comparator are not drawn yet.
+`signoff/pending` lists what is not met. One calibration draw takes about 16.5 s alone on one
+thread against a budget of 10 s with 8 at a time, and the sign-off run took 39 min 42 s on 8 cores and 273 CPU-minutes against 30 minutes and 200 CPU-minutes (first clean-clone run of 10:30)
+(`doc/failures/calibration-draw-over-budget.md`). The bias draws 42 uA against a 30 uA
+budget, and OTA4's input offset read 1.22 and 1.35 mV in two draws at tt against its 1 mV
+sigma budget. The clock drivers, switches, bias, trim DAC and comparator are not drawn yet.
