@@ -108,7 +108,7 @@ the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and
 ff_hot (1.98 V, 125 C, low R and C). The runs, all on 2026-12-23:
 
 - "sign-off run": `bash .ci/run` on a clean clone with an empty HOME, started at 12:05 on
-  commit 926eb29. It ran `signoff run` on the three configurations, ending `SIGNOFF PASS caparray`, `SIGNOFF PASS amplifiers` and, on `litaf`, 21 of 21 rows met (its faults and verdict are in the closing note of that run). Its
+  commit 926eb29. It ran `signoff run` on the three configurations, ending `SIGNOFF PASS caparray`, `SIGNOFF PASS amplifiers` and `SIGNOFF PASS litaf` (21 of 21 rows, 3 of 3 faults caught; 274 tests passed), in 38 min 38 s on 8 cores and 261 CPU-minutes. Its
   calibration rows ran 200 seeded mismatch draws at each corner, each draw's blocks on
   transistors and then the model with the sequencer's RTL;
 - "block runs": `signoff sim signoff/litaf.toml comparator trim --corner C --samples 2`
@@ -153,8 +153,8 @@ summer's input plates and the two branches' sampling skew, are in
 row. The crossings of the ranges are in `doc/crossings.md`, from the circuits before this
 stage; `make crossings` was not run again.
 
-The first clean-clone run of this stage (10:30) took 39 min 42 s on 8 cores and 273
-CPU-minutes (user plus system), against the 30 minutes and 200 CPU-minutes aimed at; it
+The sign-off run's 38 min 38 s and 261 CPU-minutes (user plus system) miss the 30 minutes
+and 200 CPU-minutes aimed at. The first clean-clone run of this stage (10:30, 39 min 42 s)
 failed on two ff_hot draws whose trim steps the trim check caught, which are now read again
 at reltol 1e-4. Most of the time is the 600 calibration draws. One draw takes about 16.5 s
 alone on one thread at tt (trim deck 10.2 s, comparator 2.1 s, noise 3.2 s, OTA 0.8 s,

@@ -214,7 +214,7 @@ signoff/amplifiers.toml` (2026-12-23, DRC in Magic and KLayout, LVS and extracti
 ## Open items
 
 `signoff/pending` lists what is not met. One calibration draw takes about 16.5 s alone on one
-thread against a budget of 10 s with 8 at a time, and the sign-off run took 39 min 42 s on 8 cores and 273 CPU-minutes against 30 minutes and 200 CPU-minutes (first clean-clone run of 10:30)
+thread against a budget of 10 s with 8 at a time, and the sign-off run took 38 min 38 s on 8 cores and 261 CPU-minutes against 30 minutes and 200 CPU-minutes
 (`doc/failures/calibration-draw-over-budget.md`). The bias draws 42 uA against a 30 uA
 budget, and OTA4's input offset read 1.22 and 1.35 mV in two draws at tt against its 1 mV
 sigma budget. The clock drivers, switches, bias, trim DAC and comparator are not drawn yet.
