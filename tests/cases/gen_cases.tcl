@@ -273,3 +273,71 @@ powerup_record powerup_short.txt 30 27 35
 # the code moves 8 cycles after done
 powerup_record powerup_code_moves.txt 30 27 45 38
 raw powerup_garbled.txt "idx cycle w code half_on done_on\n0 -3 0.02 31 zero 0\n"
+
+# Comparator timing records, as the cmp_timing bench writes them: ph2 rising from 125 to 126 ns
+# of every 250 ns cycle at 1.8 V, and cmp switching in 0.2 ns about each crossing given (ns).
+# Both are straight lines between the samples, so the crossings are exact.
+proc cmp_timing_record {name cycles crossings {ph2_edges {}}} {
+    global period
+    set supply 1.8
+    set ph2 {}
+    for {set n 0} {$n < $cycles} {incr n} {
+        set start [expr {$n * 250.0}]
+        if {[dict exists $ph2_edges $n]} {
+            set start [dict get $ph2_edges $n]
+        }
+        lappend ph2 [expr {$start + 125.0}] 0 [expr {$start + 126.0}] $supply \
+            [expr {$start + 241.0}] $supply [expr {$start + 242.0}] 0
+    }
+    set cmp {}
+    set level 0
+    foreach at $crossings {
+        lappend cmp [expr {$at - 0.1}] $level
+        set level [expr {$supply - $level}]
+        lappend cmp [expr {$at + 0.1}] $level
+    }
+    set end [expr {$cycles * 250.0}]
+    set times [list 0.0 $end]
+    foreach {time value} [concat $ph2 $cmp] {
+        lappend times $time
+    }
+    set text "time v(vdd) v(ph2) v(cmp)\n"
+    foreach time [lsort -real -unique $times] {
+        append text [format "%.6e %.6e %.6e %.6e\n" [expr {$time * 1e-9}] $supply \
+            [line_at [concat 0.0 0 $ph2 $end 0] $time] [line_at [concat 0.0 0 $cmp $end $level] $time]]
+    }
+    raw $name $text
+}
+
+# a piecewise-linear waveform {t v t v ...} at time
+proc line_at {points time} {
+    set value [lindex $points 1]
+    foreach {t0 v0} [lrange $points 0 end-2] {t1 v1} [lrange $points 2 end] {
+        if {$t1 eq ""} break
+        if {$time >= $t0 && $time <= $t1} {
+            if {$t1 == $t0} {
+                return $v1
+            }
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $points end]
+}
+
+# Seven decisions, one a cycle from cycle 2, most at 117.0 ns into the cycle. The latest
+# crosses at 119.3 ns, 6.2 ns before the rise of ph2 at 125.5 ns; the earliest at 115.2 ns,
+# 239.7 ns after the rise before it.
+cmp_timing_record cmp_timing_known.txt 10 {617.0 865.2 1117.0 1369.3 1617.0 1867.0 2117.0}
+# the latest and the earliest in the first and the last decision, each way round
+cmp_timing_record cmp_timing_worst_first.txt 10 {619.3 867.0 1117.0 1367.0 1617.0 1867.0 2115.2}
+cmp_timing_record cmp_timing_worst_last.txt 10 {615.2 867.0 1117.0 1367.0 1617.0 1867.0 2119.3}
+# a glitch after the fifth decision
+cmp_timing_record cmp_timing_glitch.txt 10 {617.0 867.0 1117.0 1367.0 1617.0 1630.0 1631.0 1867.0 2117.0}
+# a decision that did not move cmp
+cmp_timing_record cmp_timing_missed.txt 10 {617.0 867.0 1117.0 1367.0 1617.0 1867.0}
+# a crossing after the last rise of ph2
+cmp_timing_record cmp_timing_late.txt 10 {617.0 867.0 1117.0 1367.0 1617.0 1867.0 2117.0 2380.0}
+# ph2 rising 20 ns late in cycle 5
+cmp_timing_record cmp_timing_skewed.txt 10 {617.0 867.0 1117.0 1367.0 1617.0 1867.0 2117.0} {5 1270.0}
+raw cmp_timing_garbled.txt "time v(vdd) v(ph2) v(cmp)\n0 1.8 0 0\n1e-9 1.8 0.9 x\n"
+raw cmp_timing_columns.txt "time v(vdd) v(cmp) v(ph2)\n0 1.8 0 0\n1e-9 1.8 0.9 0\n"
