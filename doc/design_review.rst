@@ -390,3 +390,8 @@ schematic. The crossings of the ranges are in ``doc/crossings.md``.
        outp 104.07 and outn 103.66 fF in ``ota``. ``comparator`` and ``trim`` at each corner
        with two draws (08:51 to 09:09, the present latch flag and OTA layout): 0 wrong
        decisions of 1408 at half a step or more at every corner.
+   * - R31
+     - The SDC let ``cmp`` settle 50 ns before the ph2 rise, against 6.53 ns.
+     - minor
+     - ``cmp``'s input delays follow the latch clock and decision time.
+     - ``cmp_timing``, every corner: least margin 0.53 ns. Flow setup slack 2.30 ns.

@@ -10,10 +10,14 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# The latch decides at the fall of ph1e and holds cmp through ph2, and the clock rises
-# inside ph2. We budget cmp to settle 50 ns before the edge and to hold 50 ns after it.
-set_input_delay -clock clk -max [expr {$period - 50.0}] [get_ports cmp]
-set_input_delay -clock clk -min 50.0 [get_ports cmp]
+# The clock is ph2, and the latch is clocked at the fall of ph1e, 11 ns before its rise.
+# cmp crosses mid-supply at most 4.47 ns after the fall of ph1e (cmp_timing bench, ss_cold
+# at 1.62 V, schematic, 2026-12-23) and the whole IP's clock loads add 0.2 ns, so we budget
+# 5 ns for the decision. cmp holds until the latch is clocked again.
+set ph1e_fall [expr {$period - 11.0}]
+set decision 5.0
+set_input_delay -clock clk -max [expr {$ph1e_fall + $decision}] [get_ports cmp]
+set_input_delay -clock clk -min $ph1e_fall [get_ports cmp]
 
 # cal and the reset release come from registers of the chip on the same clock
 set_input_delay -clock clk -max [expr {0.5 * $period}] [get_ports {cal rst_n}]

@@ -218,7 +218,7 @@ after `make layout` has drawn the cells into `build/layout`. Other targets:
 | `benches/` | plain ngspice decks: the whole-filter benches with their shared fixture, the block benches, the per-draw block decks (`blocks_*.sp`), the sequencer's testbench, the recorded power-up run, and `crossings/` |
 | `flow/` | the sequencer's flow configuration, constraints and script |
 | `layout/` | the Magic Tcl scripts that draw `caparray`, `ota`, `ota_sum`, `cmfb` and `cmfb_sum`, and the KLayout script of their pictures |
-| `tools/` | the measurements and bench drivers (tone fit, phase margin, start-up settling, noise estimate, array ratios, deck runner, model, calibration, sequencer, power-up record, plots), the crossings table and the netlist generators |
+| `tools/` | the measurements and bench drivers (tone fit, phase margin, start-up settling, noise estimate, array ratios, comparator timing, deck runner, model, calibration, sequencer, power-up record, plots), the crossings table and the netlist generators |
 | `tests/` | tcltest suites of the measurements, their input records in `cases/`, planted faults in `faults/` |
 | `signoff/` | the filter's configuration with its locked limits, the configurations of the array and of the drawn amplifier cells, and the open items |
 | `doc/` | the datasheet, the design review table, the model, sequencer and power-up notes, the crossings, the plots and one note per design failure in `failures/` |

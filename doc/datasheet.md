@@ -53,7 +53,7 @@ The sequencer `litaf_cal` (`rtl/litaf_cal.sv`):
 
 | Port | Direction | Description |
 |---|---|---|
-| clk | in | 4 MHz clock whose rising edge lies inside ph2 (ph2 itself in the benches) |
+| clk | in | 4 MHz clock: ph2 itself, whose rise samples cmp |
 | rst_n | in | asynchronous reset, active low; trim 31, half 0, done 0 |
 | cal | in | calibration request, the same signal as the IP's cal pin |
 | cmp | in | the IP's cmp |
@@ -67,7 +67,8 @@ edges. ph1e and ph2e rise with ph1 and ph2 and fall 3 ns earlier. The input is s
 the fall of ph1e. OTA1, OTA3 and the summer settle on ph2 and OTA2 on ph1, so the output is
 valid from the fall of ph2 through the following ph1, and the ADC and the comparator sample
 it there. The comparator decides at the fall of ph1e and holds `cmp` until its next
-decision, so through ph2, when the sequencer samples it.
+decision, so through ph2. The sequencer samples it at the rise of ph2, and its SDC gives
+`cmp` 6 ns of settling before that edge (`doc/sequencer.md`).
 
 ## Key parameters
 

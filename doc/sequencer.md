@@ -16,7 +16,7 @@ the output lies within half a step of the trip. Offsets beyond the trim range en
 
 | Port | Direction | Description |
 |---|---|---|
-| `clk` | in | 4 MHz filter clock; the rising edge lies inside ph2, where `cmp` is valid |
+| `clk` | in | 4 MHz filter clock: ph2 itself, so that `cmp` is sampled at the rise of ph2 |
 | `rst_n` | in | asynchronous reset, active low |
 | `cal` | in | calibration request, the same signal as the IP's `cal` pin; taken as synchronous to `clk` |
 | `cmp` | in | comparator decision, high when the output is above the trip |
@@ -44,6 +44,30 @@ The first trial code (31) is set at edge 256, and each decision at the twelfth e
 also sets the next trial code. The trim step shows at the output in the next sample, so the
 3 settling cycles cover a loop latency of up to 4 samples. A calibration takes 328 cycles
 (82 us), against the 512 that the specification allows.
+
+### Comparator input
+
+The latch is clocked at the fall of ph1e, 11 ns before the rise of ph2 that clocks the
+sequencer, and holds `cmp` until it is clocked again, 239 ns after that edge. The
+`cmp_timing` bench runs the comparator (clock drivers, preamplifier and latch with the IP's
+bias, 10 fF on `cmp`) through decisions of 10 mV down to 10 uV of either sign, and finds the
+least time from a mid-supply crossing of `cmp` to the next rise of ph2:
+
+| Corner | 1.62 V | 1.98 V |
+|---|---|---|
+| tt | 8.64 ns | 9.87 ns |
+| ss_cold | 6.53 ns | 9.64 ns |
+| ff_hot | 9.45 ns | 10.03 ns |
+
+So a decision takes at most 4.47 ns from the fall of ph1e. The earliest crossing after a
+rise of ph2 comes 239.56 ns later (ff_hot at 1.98 V). The bench's clock drivers carry only
+their wire estimates; in the whole IP the switches on p1e clock the latch 0.20 to 0.23 ns
+later. `flow/litaf_cal.sdc` therefore budgets 5 ns for the decision, so `cmp` has a max input
+delay of 244 ns (settled 6 ns before the edge) and a min input delay of 239 ns. The rows
+`cmp_setup_budget` and `cmp_hold_budget` hold the bench against these budgets at both
+supplies at every corner, with least margins of 0.53 ns (ss_cold at 1.62 V) and 0.56 ns
+(ff_hot at 1.98 V). The figures are from `signoff sim signoff/litaf.toml cmp_timing --corner
+tt,ss_cold,ff_hot` on the mended SDC, 2026-12-23 at 23:04, schematic.
 
 ## States
 
@@ -93,4 +117,8 @@ OpenROAD flow on sky130hd in `build/flow`, with `flow/config.mk` and `flow/litaf
 The flow repairs and reports at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty corners together, with a 5% derate on every cell and net delay. The script prints
 `violations` (routing DRC, antenna nets, placement, and slew, capacitance, fanout, setup and
-hold endpoints), `setup_slack_ns` and `hold_slack_ns` from the flow's metrics files.
+hold endpoints), `setup_slack_ns` and `hold_slack_ns` from the flow's metrics files. On the
+present RTL and SDC it gives 0 violations, 2.30 ns of setup slack and 0.233 ns of hold slack
+(`make flow`, 2026-12-23 at 22:54). The worst setup path runs from `cmp` through the vote's
+half adders into `result[0]` at the slow corner, and the worst hold path is `result[1]`'s own
+feedback at the fast corner.

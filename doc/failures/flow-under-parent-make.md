@@ -14,4 +14,4 @@ project's Makefile, failed the same way.
 ## Fix
 `flow/flow.tcl` removes MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEFILES from its environment
 before it starts the flow, which runs its steps in order and its tools on NUM_CORES. Then
-`make bench BENCH=flow` gave 0 violations, 46.30 ns setup and 0.233 ns hold slack, in 84 s.
+`make bench BENCH=flow` ran the flow to its end, with 0 violations, in 84 s.
