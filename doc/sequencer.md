@@ -62,7 +62,8 @@ least time from a mid-supply crossing of `cmp` to the next rise of ph2:
 So a decision takes at most 4.47 ns from the fall of ph1e. The earliest crossing after a
 rise of ph2 comes 239.56 ns later (ff_hot at 1.98 V). The bench's clock drivers carry only
 their wire estimates; in the whole IP the switches on p1e clock the latch 0.20 to 0.23 ns
-later. `flow/litaf_cal.sdc` therefore budgets 5 ns for the decision, so `cmp` has a max input
+later (the whole IP in calibration at tt, ss_cold and ff_hot, 2026-12-23 22:43 to 22:46,
+extracted array and amplifiers, `doc/failures/sequencer-cmp-budget.md`). `flow/litaf_cal.sdc` therefore budgets 5 ns for the decision, so `cmp` has a max input
 delay of 244 ns (settled 6 ns before the edge) and a min input delay of 239 ns. The rows
 `cmp_setup_budget` and `cmp_hold_budget` hold the bench against these budgets at both
 supplies at every corner, with least margins of 0.53 ns (ss_cold at 1.62 V) and 0.56 ns

@@ -20,8 +20,8 @@ after the clock edge, and its min input delay to the next fall of ph1e, 239 ns a
 The bench measures the least settling before the edge and the least hold after it for
 10 mV to 10 uV of either sign, and the rows `cmp_setup_budget` and `cmp_hold_budget` hold
 both against the SDC at both supplies at every corner. The least margins are 0.53 ns
-(ss_cold at 1.62 V) and 0.56 ns (ff_hot at 1.98 V), and `make flow` now reports 2.30 ns of
-setup slack on the path from cmp into `result[0]`.
+(ss_cold at 1.62 V) and 0.56 ns (ff_hot at 1.98 V), schematic (`signoff sim`, 23:04), and
+`make flow` (22:54) now reports 2.30 ns of setup slack on the path from cmp into `result[0]`.
 
 The bench's clock drivers carry only their wire estimates. A run of the whole IP in
 calibration at trim code 31 (tt, ss_cold and ff_hot, 2026-12-23 22:43 to 22:46, extracted
